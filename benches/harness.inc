@@ -1,0 +1,49 @@
+* Whole-circuit harness
+
+* Supplies, the IP ramps up from 0 V and the bench cells have their own rail
+.param carrier_period = {1/13.56e6}
+Vdd vdd_source 0 pwl(0 0 100n {vdd})
+Rdd vdd_source vdd 0.5
+Vbench vbench 0 {vdd}
+
+* Carrier, a pulse and the data made into BPSK by a kit XOR and buffer
+Vcarrier carrier_pulse 0 pulse(0 {vdd} 0 1n 1n {carrier_period/2-1n} {carrier_period})
+Xmodulator carrier_pulse data 0 0 vbench vbench carrier_xor sky130_fd_sc_hd__xor2_1
+Xcarrier_driver carrier_xor 0 0 vbench vbench carrier_in sky130_fd_sc_hd__buf_4
+
+* Reset, held for the minimum width only
+Vreset reset_source 0 pwl(0 0 {reset_width} 0 {reset_width+1n} {vdd})
+Xreset_driver reset_source 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+Vfreerun freerun 0 {freerun*vdd}
+
+* Search logic in Icarus
+aclocks [clk_ref clk_vco rst_n freerun] [logic_clk_ref logic_clk_vco logic_rst_n logic_freerun] to_logic
+.model to_logic adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)
+asearch [logic_clk_ref logic_clk_vco logic_rst_n logic_freerun]
++ [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_hold logic_vco_en logic_clk_en logic_cal_done] search
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_search.vvp"] delay=20p
+aoutputs [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_hold logic_vco_en logic_clk_en logic_cal_done]
++ [search_trim4 search_trim3 search_trim2 search_trim1 search_trim0 search_hold search_vco_en search_clk_en search_cal_done] from_logic
+.model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+
+* Logic outputs through kit buffers on the IP supply
+Xtrim4 search_trim4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+Xtrim3 search_trim3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+Xtrim2 search_trim2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+Xtrim1 search_trim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+Xtrim0 search_trim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+Xhold search_hold 0 0 vdd vdd hold_in sky130_fd_sc_hd__buf_2
+Xvco_en search_vco_en 0 0 vdd vdd vco_en_in sky130_fd_sc_hd__buf_2
+Xclk_en search_clk_en 0 0 vdd vdd clk_en sky130_fd_sc_hd__buf_2
+Xcal_done search_cal_done 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_2
+
+* Core
+Xcore carrier_in rst_n trim4 trim3 trim2 trim1 trim0 hold_in vco_en_in clk_en
++ clk_ref clk_vco data_out carrier_out vdd 0 core
+
+* Loads, the logic's clock trees and the output pins
+Cclk_ref clk_ref 0 20f
+Cclk_vco clk_vco 0 20f
+Cdata_out data_out 0 50f
+Ccarrier_out carrier_out 0 50f
+Ccal_done cal_done 0 50f

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan of the demodulator was reviewed before any circuit was designed, and again by a
+second reading of the plan and the specification. Each finding below gives the failing case
+that was shown, its severity, the fix that the design carries, and the test or run that
+covers it. Findings R1 to R11 come from the first review, D1 and D2 from the second.
+A run named here is a sign-off bench (``signoff sim signoff/bpsk_demod.toml BENCH``) unless
+it says otherwise, and its figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A resistor-referenced trim unit against a ring whose needed current spreads 2 to 3
+       times over corners cannot give a step of 4% and still reach 27.12 MHz with margin
+       at every corner.
+     - serious
+     - The VCO current is ratiometric: the pair's tail, the base current and the trim units
+       are all mirrored from one bias current, so the trim covers only the spread of the
+       needed current over the bias current. Both VCO edges are counted (128 half cycles).
+     - vco bench at every corner: fmin_mhz, fmax_mhz, step_max_pct, msb_step_lsb,
+       kv_mhz_per_v. Row fvco_after_cal (cal bench). The crossings are pending.
+   * - R2
+     - C1 charges through R1 with a time constant above 1 us, so from power-up the first
+       search windows run at the wrong control voltage. A bench from a DC operating point
+       hides it.
+     - serious
+     - A switched 39 kOhm divider drives vctrl, C1's top plate and vmid directly while
+       hold is high. The minimum reset width is 4 us. The precharge current counts in the
+       supply figure.
+     - cal, lock and decode benches start from 0 V with every capacitor discharged and
+       hold reset for 4 us only. The logic bench's reset-width case is pending.
+   * - R3
+     - The loop closes on a carrier edge, which is also a reference edge, so the first
+       PFD decision and the start phase depend on corner and mismatch.
+     - serious
+     - hold and vco_en pass through two flip-flops on the falling edge of ref2x in the
+       retime block, and the ring restarts from rest at that instant.
+     - lock bench at every corner. The model's lock time is pending with the model.
+   * - R4
+     - An extra reference edge advances the VCO edge by up to 1 ns at ff_hot. If the
+       normal edge then misses the reset, the loop slips a cycle and the flip is lost.
+     - serious
+     - The PFD reset pulse is at least 2.2 ns at ff_hot (D1 widened it from 1.5 ns).
+     - pfd bench (reset_pulse_ns) and the decode bench, whose flips fall on a carrier edge,
+       0.5 ns, 20 ns and 30 ns after one, at every corner.
+   * - R5
+     - Model and transistors can round to adjacent codes and start from different phases,
+       which moves the lock time by 30 to 60%.
+     - serious
+     - The start phase is fixed by R3, and the model runs the search logic itself.
+     - Pending with the model (row model_lock_time_typical and its goal).
+   * - R6
+     - Every bench repeats the earlier phases, so the longest run and CI may exceed their
+       time budgets.
+     - moderate
+     - The CPU time of one simulated microsecond is measured and recorded in the README,
+       benches save only what they measure, and the truncation-error tolerance was chosen
+       against a run at the default tolerance.
+     - The CPU figure in the README, and the CI run time.
+   * - R7
+     - freerun cannot reopen the loop once the logic has stopped its clocks.
+     - moderate
+     - freerun is sampled only at the close. Lock and decode are fresh runs from power-up
+       with freerun low.
+     - lock and decode benches. The logic bench's freerun case is pending.
+   * - R8
+     - A DN time-out taken from a ring tap as a level clears every short DN pulse of
+       normal lock, and the control voltage runs to the rail.
+     - serious
+     - The tap's rising edge samples DN, and only a DN still high fires the reset.
+     - pfd bench (dn_1ns_ns, timeout_dn_t, timeout_end_t) and the lock bench.
+   * - R9
+     - An inverting Schmitt trigger makes the doubler an XNOR, so ref2x rises a quarter
+       carrier period late and carrier_out sits in quadrature. Every bit is lost although
+       calibration and lock pass.
+     - serious
+     - The Schmitt trigger does not invert, and the ref2x rising edge is the undelayed
+       carrier edge.
+     - doubler bench (edge_offset_ns at every corner) and the decode bench.
+   * - R10
+     - The doubler's answer to a flip depends on where the flip falls. A single delay in
+       a model gives false slips or never the extra edge.
+     - moderate
+     - The decode pattern places flips on an edge, 0.5 ns, 20 ns and 30 ns after one.
+       The model's RC node with two thresholds is pending with the model.
+     - doubler bench (edge list for x from 0 to 37 ns, extra, missing and early edges) and
+       the decode bench at every corner. The model side is pending.
+   * - R11
+     - With Kv of 10 to 20 MHz/V and a natural frequency of 300 kHz, the ripple limit
+       forces C1/C2 of 1.4 to 2.7 and a phase margin of 24 to 35 degrees.
+     - serious
+     - Kv near 20 MHz/V, C1 56 pF, C2 5 pF, R1 19 kOhm, natural frequency near 150 kHz.
+     - vco bench (kv_mhz_per_v), the loop filter as drawn in its netlist, the lock bench
+       and the ripple row. The model's phase-margin print is pending.
+   * - D1
+     - No document limits the carrier's duty cycle. At 52% the doubled edges alternate
+       0.74 ns early and late, and after an extra edge the late normal edge arrives 1.74 ns
+       after the VCO edge, outside a 1.5 ns reset, so the loop slips at a flip.
+     - serious
+     - carrier_in is specified for a duty cycle of 48 to 52%. The PFD reset pulse is at
+       least 2.2 ns at ff_hot.
+     - doubler bench at 48% and 52% duty (edge spacing, outside CI), pfd bench
+       (reset_pulse_ns). Decode at both ends of the duty range is pending.
+   * - D2
+     - The supply figure leaves out the search logic, which runs in Icarus and draws
+       nothing from vdd, so a chip at 155 uA can report 145 uA.
+     - moderate
+     - The logic's calibration current is to be taken from a power analysis of the routed
+       netlist at the search's activity and added to the calibration average.
+     - Pending with the flow, listed in signoff/pending.

@@ -1,0 +1,98 @@
+# BPSK command demodulator
+
+This IP recovers the differentially encoded BPSK commands of an implant's inductive link, at up to 330 kb/s on a 13.56 MHz carrier, without an analog multiplier. It is built in SKY130 on 1.8 V devices for a 1.71 V to 1.89 V supply from -10 C to 85 C. A frequency doubler strips the modulation, a charge-pump PLL locks to the doubled clock, a divide-by-2 recovers the carrier, and an XOR of input and recovered carrier, filtered and sliced, gives the phase state. The implant's controller differences successive sliced bits, so the 180 degree ambiguity of the divider does no harm.
+
+The VCO's centre frequency spreads too widely for the loop alone. During the reader's unmodulated preamble (at least 40 us), the control voltage is held at mid-rail while a binary search sets a 5-bit current trim, and then the loop is closed. The VCO current is ratiometric: the trim units, the base current and the tail of the tuning pair are all mirrored from one bias current, so the trim only has to cover the spread of the needed current over that bias current.
+
+```
+carrier_in ─► input_buffer ─┬─► doubler (RC delay, Schmitt, AOI XOR) ─► ref2x
+                            │                                            │
+                            │   midrail (vmid, precharge) ─┐             ▼
+                            │   bias ──────────────────────┼──► pfd ◄── vco_out, tap
+                            │                              ▼     │ up/dn
+                            │        loop_filter ◄── charge_pump + cp_buffer
+                            │              │ vctrl
+                            │              ▼
+                            │   vco (V-to-I, 5-bit trim, 5-stage ring) ──► divider ─► carrier_out
+                            │              ▲ trim, vco_en                        │
+                            │   retime ◄── cal_search (rtl/, the only logic)     │
+                            │                                                    │
+                            └──────────────────────────► data_path ◄────────────┘ ─► data_out
+```
+
+## Results
+
+STATUS_TABLE
+
+Every figure above comes from the schematic (transistors with junction areas and estimated wire loads), with the search logic in Icarus through ngspice's d_cosim, in the run named in the table. No block is drawn yet, so nothing comes from an extracted layout. The rows that are not met, and every part not built yet, stand in `signoff/pending` with their reasons.
+
+## Getting started
+
+The project needs these tools on the machine, where they are called by name: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy, GNU make, and `signoff`, the sign-off command. The kit is SKY130 (sky130A) under `$PDK_ROOT`.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make main` | compiles the search logic and runs the whole circuit decoding the 6-bit pattern at the typical corner |
+| `make test` | runs the measurement tests, then `signoff run` whole on every configuration in `signoff/` |
+
+`make bench BENCH=vco CORNER=ff_hot` runs one bench at one corner. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
+
+## Sign-off
+
+`signoff` is the project's sign-off, and the project needs it. `signoff run signoff/bpsk_demod.toml` runs every bench at tt, ss_cold and ff_hot, with five fixed-seed mismatch samples of the calibration, and holds each figure to the specification's limits, which are locked in `signoff/bpsk_demod.limits.toml`. Only SIGNOFF PASS, the last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.71 V to 1.89 V |
+| carrier_in | input | shaped BPSK carrier, 13.56 MHz, duty cycle 48 to 52% |
+| rst_n | input | asynchronous reset, active low, at least 4 us wide; the search starts at its release |
+| freerun | input | test mode that keeps the loop open after calibration; tie low in use |
+| data_out | output | sliced phase state, one level per bit |
+| carrier_out | output | recovered 13.56 MHz carrier |
+| cal_done | output | high once the trim is set and the loop is closed |
+
+The minimum reset width of 4 us comes from the precharge of the loop filter. From power-up, the 39 kOhm precharge divider needs 4 us of reset plus the 32-cycle settle step to bring vctrl within 5 mV of vmid before the first search window.
+
+## Blocks
+
+Each block is one subcircuit in `circuits/`, and `circuits/core.sp` joins them. The search logic is `rtl/cal_search.sv`, and `rtl/cal_search_cosim.sv` wraps it with one input vector and one output vector for d_cosim.
+
+| Block | File | Function |
+|---|---|---|
+| input buffer | input_buffer.sp | squares up carrier_in |
+| doubler | doubler.sp | RC delay of a quarter carrier period into a non-inverting Schmitt trigger, AOI XOR |
+| pfd | pfd.sp | data-high flip-flops, reset pulse of at least 2.2 ns, DN time-out fired by the ring tap's edge |
+| charge pump | charge_pump.sp | current steering, 2.5 uA up and down, idle current into vbuf |
+| buffer | cp_buffer.sp | unity-gain OTA that holds vbuf at vctrl |
+| loop filter | loop_filter.sp | R1 19 kOhm with C1 56 pF, C2 5 pF |
+| VCO | vco.sp | pair against vmid, base current, 5-bit trim, five current-starved stages, tap for the time-out |
+| divider | divider.sp | TSPC toggle flip-flop |
+| data path | data_path.sp | XOR, RC low-pass, Schmitt slicer |
+| bias | bias.sp | vdd/2 across a poly resistor, held by a small loop |
+| mid-rail | midrail.sp | 1.8 MOhm divider for vmid, switched 78 kOhm divider that precharges vctrl, C1 and vmid |
+| retime | retime.sp | hold and vco_en retimed on the falling edge of ref2x, latch clock gates for the logic |
+
+## Calibration search
+
+| Step | Carrier cycles | Action |
+|---|---|---|
+| reset | | trim = 10000, hold = 1, vco_en = 1, clk_en = 1, cal_done = 0 |
+| settle | 32 | vctrl and the VCO settle |
+| bit 4 to bit 0 | 5 x (32 + 4) | set the bit, count VCO half cycles over 32 carrier cycles, clear the bit if the count exceeds 128 |
+| round | 0 | keep c or c + 1, whichever count lies nearer 128 |
+| stop | 2 | vco_en = 0 |
+| close | | vco_en = 1, hold = freerun, clk_en = 0, cal_done = 1 |
+
+## Simulation cost
+
+CPU_SECTION
+
+## Documents
+
+- `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
+- `doc/block_results.md`: the block benches at the three corners.
+- `doc/failures/`: one note for each design failure met, with its cause and fix.
