@@ -22,7 +22,7 @@ main: logic
 
 # Run one bench at one corner, for example make bench BENCH=vco CORNER=ff_hot
 bench: logic
-	signoff sim signoff/bpsk_demod.toml $(BENCH) --corner $(CORNER) --samples 0
+	signoff sim signoff/bpsk_demod.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/signoff/$(BENCH)_$(CORNER)
 
 # Run the measurement tests, then every sign-off configuration whole
 test: unit signoff

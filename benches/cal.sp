@@ -9,10 +9,12 @@ Vdata data 0 0
 .control
 set num_threads=1
 * ngspice drops trtol to 1 once an XSPICE device is present, which made the
-* whole circuit five times slower; keep the tolerance of the [spice] options.
+* whole circuit five times slower, so keep the tolerance of the [spice] options.
+* Hold the step to 0.2 ns, because with 1 ns steps the retime latches flipped
+* between clock edges.
 set xtrtol=20
 save v(rst_n) v(cal_done) v(xcore.vco_out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 21.5u uic
+tran 0.2n 21.5u uic
 
 * Calibration time from reset release
 meas tran release when v(rst_n)=0.9 rise=1

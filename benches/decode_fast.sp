@@ -11,10 +11,12 @@ BPSK demodulator decoding six bits at 660 kb/s from power-up
 .control
 set num_threads=1
 * ngspice drops trtol to 1 once an XSPICE device is present, which made the
-* whole circuit five times slower; keep the tolerance of the [spice] options.
+* whole circuit five times slower, so keep the tolerance of the [spice] options.
+* Hold the step to 0.2 ns, because with 1 ns steps the retime latches flipped
+* between clock edges.
 set xtrtol=20
 save v(rst_n) v(cal_done) v(data) v(data_out) v(xcore.vctrl) i(Vdd)
-tran 1n 49u uic
+tran 0.2n 49u uic
 
 * Supply current, the largest average of calibration, lock and data
 meas tran release when v(rst_n)=0.9 rise=1

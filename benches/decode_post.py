@@ -7,15 +7,15 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import wave  # noqa: E402
+import waveform  # noqa: E402
 
 CARRIER_PERIOD = 1 / 13.56e6
 
 
 def flip_times(time, data, threshold):
     # Return every transition of the bench's modulating data
-    rises = wave.crossings(time, data, threshold, "rise")
-    falls = wave.crossings(time, data, threshold, "fall")
+    rises = waveform.crossings(time, data, threshold, "rise")
+    falls = waveform.crossings(time, data, threshold, "fall")
     return np.sort(np.concatenate((rises, falls)))
 
 
@@ -23,10 +23,10 @@ def check_flips(flips, start, bit_time, bits):
     # Check that the bench flips the phase exactly at the 1 bits
     expected = [start + k * bit_time for k, bit in enumerate(bits) if bit]
     if len(flips) != len(expected):
-        raise wave.MeasureError(f"{len(flips)} phase flips in the record, {len(expected)} expected")
+        raise waveform.MeasureError(f"{len(flips)} phase flips in the record, {len(expected)} expected")
     for flip, nominal in zip(flips, expected):
         if abs(flip - nominal) > CARRIER_PERIOD:
-            raise wave.MeasureError(f"flip at {flip * 1e6:.4f} us, none due near it")
+            raise waveform.MeasureError(f"flip at {flip * 1e6:.4f} us, none due near it")
 
 
 def decode(time, sliced, threshold, start, bit_time, count):
@@ -38,7 +38,7 @@ def decode(time, sliced, threshold, start, bit_time, count):
 
     previous = sample(start - 0.25 * bit_time)
     if previous is None:
-        raise wave.MeasureError("the record ends before the preamble reference")
+        raise waveform.MeasureError("the record ends before the preamble reference")
     decoded = []
     for k in range(count):
         level = sample(start + (k + 0.75) * bit_time)
@@ -57,10 +57,10 @@ def ripple(time, control, flips, before=0.5e-6, after=1e-6):
     # Return the largest control-voltage excursion after a flip
     worst = 0.0
     for flip in flips:
-        baseline = wave.average(time, control, flip - before, flip)
+        baseline = waveform.average(time, control, flip - before, flip)
         window = (time >= flip) & (time <= min(flip + after, time[-1]))
         if not np.any(window):
-            raise wave.MeasureError(f"no control samples after the flip at {flip * 1e6:.4f} us")
+            raise waveform.MeasureError(f"no control samples after the flip at {flip * 1e6:.4f} us")
         worst = max(worst, float(np.max(np.abs(control[window] - baseline))))
     return worst
 
@@ -69,9 +69,9 @@ def measure(folder, start, rate, bits):
     # Measure decode errors and ripple
     supply = os.environ.get("SIGNOFF_VDD")
     if supply is None:
-        raise wave.MeasureError("SIGNOFF_VDD is not set")
+        raise waveform.MeasureError("SIGNOFF_VDD is not set")
     threshold = float(supply) / 2
-    waves = wave.read_wrdata(os.path.join(folder, "decode.txt"),
+    waves = waveform.read_wrdata(os.path.join(folder, "decode.txt"),
                              ("v(data)", "v(data_out)", "v(xcore.vctrl)"))
     time = waves["time"]
     bit_time = 1 / rate
@@ -80,8 +80,8 @@ def measure(folder, start, rate, bits):
     decoded = decode(time, waves["v(data_out)"], threshold, start, bit_time, len(bits))
     print("decoded bits:", " ".join("-" if bit is None else str(bit) for bit in decoded))
     print("sent bits:   ", " ".join(str(bit) for bit in bits))
-    wave.emit("bit_errors", bit_errors(decoded, bits))
-    wave.emit("ripple_mv", ripple(time, waves["v(xcore.vctrl)"], flips) * 1e3)
+    waveform.emit("bit_errors", bit_errors(decoded, bits))
+    waveform.emit("ripple_mv", ripple(time, waves["v(xcore.vctrl)"], flips) * 1e3)
 
 
 def parse(argv):
@@ -98,4 +98,4 @@ def parse(argv):
 
 if __name__ == "__main__":
     pattern = parse(sys.argv[1:])
-    wave.main(lambda folder: measure(folder, *pattern))
+    waveform.main(lambda folder: measure(folder, *pattern))

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wave import MeasureError, average, crossings, emit, main, read_wrdata  # noqa: E402
+from waveform import MeasureError, average, crossings, emit, main, read_wrdata  # noqa: E402
 
 SETTLE = 300e-9
 MATCH_TOLERANCE = 1.5e-9

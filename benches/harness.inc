@@ -27,15 +27,15 @@ aoutputs [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_hold
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 
 * Logic outputs through kit buffers on the IP supply
-Xtrim4 search_trim4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
-Xtrim3 search_trim3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
-Xtrim2 search_trim2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
-Xtrim1 search_trim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
-Xtrim0 search_trim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
-Xhold search_hold 0 0 vdd vdd hold_in sky130_fd_sc_hd__buf_2
-Xvco_en search_vco_en 0 0 vdd vdd vco_en_in sky130_fd_sc_hd__buf_2
-Xclk_en search_clk_en 0 0 vdd vdd clk_en sky130_fd_sc_hd__buf_2
-Xcal_done search_cal_done 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_2
+Xtrim4 search_trim4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
+Xtrim3 search_trim3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
+Xtrim2 search_trim2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
+Xtrim1 search_trim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
+Xtrim0 search_trim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
+Xhold search_hold 0 0 vdd vdd hold_in sky130_fd_sc_hd__buf_1
+Xvco_en search_vco_en 0 0 vdd vdd vco_en_in sky130_fd_sc_hd__buf_1
+Xclk_en search_clk_en 0 0 vdd vdd clk_en sky130_fd_sc_hd__buf_1
+Xcal_done search_cal_done 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_1
 
 * Core
 Xcore carrier_in rst_n trim4 trim3 trim2 trim1 trim0 hold_in vco_en_in clk_en

@@ -9,10 +9,12 @@ Vdata data 0 0
 .control
 set num_threads=1
 * ngspice drops trtol to 1 once an XSPICE device is present, which made the
-* whole circuit five times slower; keep the tolerance of the [spice] options.
+* whole circuit five times slower, so keep the tolerance of the [spice] options.
+* Hold the step to 0.2 ns, because with 1 ns steps the retime latches flipped
+* between clock edges.
 set xtrtol=20
 save v(cal_done) v(xcore.ref2x) v(xcore.vco_out)
-tran 1n 36u uic
+tran 0.2n 36u uic
 
 * Edges at the PFD inputs, at the simulator's own time points
 set wr_singlescale

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import wave  # noqa: E402
+import waveform  # noqa: E402
 
 LOCK_LIMIT = 2e-9
 LOCK_CYCLES = 32
@@ -15,7 +15,7 @@ LOCK_CYCLES = 32
 def phase_errors(reference_edges, vco_edges):
     # Pair each reference edge with its nearest VCO edge
     if len(vco_edges) == 0:
-        raise wave.MeasureError("no VCO edge")
+        raise waveform.MeasureError("no VCO edge")
     index = np.clip(np.searchsorted(vco_edges, reference_edges), 1, len(vco_edges) - 1)
     before = vco_edges[index - 1]
     after = vco_edges[index]
@@ -29,41 +29,41 @@ def lock_time(reference_edges, vco_edges, start, limit=LOCK_LIMIT, cycles=LOCK_C
     # Return the end of the first run of cycles under limit, after start
     reference_edges = reference_edges[reference_edges > start]
     if len(reference_edges) < cycles:
-        raise wave.MeasureError("fewer reference edges than one lock run")
+        raise waveform.MeasureError("fewer reference edges than one lock run")
     errors = phase_errors(reference_edges, vco_edges)
     run = 0
     for edge, error in zip(reference_edges, errors):
         run = run + 1 if abs(error) < limit else 0
         if run == cycles:
             return edge - start
-    raise wave.MeasureError(f"no {cycles} consecutive cycles under {limit * 1e9:g} ns in the record")
+    raise waveform.MeasureError(f"no {cycles} consecutive cycles under {limit * 1e9:g} ns in the record")
 
 
 def level():
     # Return the logic threshold for the run's supply
     supply = os.environ.get("SIGNOFF_VDD")
     if supply is None:
-        raise wave.MeasureError("SIGNOFF_VDD is not set")
+        raise waveform.MeasureError("SIGNOFF_VDD is not set")
     return float(supply) / 2
 
 
 def measure(folder):
     # Measure lock time and the settled phase error
-    waves = wave.read_wrdata(os.path.join(folder, "lock.txt"),
+    waves = waveform.read_wrdata(os.path.join(folder, "lock.txt"),
                              ("v(cal_done)", "v(xcore.ref2x)", "v(xcore.vco_out)"))
     time = waves["time"]
     threshold = level()
-    done = wave.crossings(time, waves["v(cal_done)"], threshold, "rise")
+    done = waveform.crossings(time, waves["v(cal_done)"], threshold, "rise")
     if len(done) == 0:
-        raise wave.MeasureError("cal_done never rises")
-    reference = wave.crossings(time, waves["v(xcore.ref2x)"], threshold, "rise")
-    vco = wave.crossings(time, waves["v(xcore.vco_out)"], threshold, "rise")
+        raise waveform.MeasureError("cal_done never rises")
+    reference = waveform.crossings(time, waves["v(xcore.ref2x)"], threshold, "rise")
+    vco = waveform.crossings(time, waves["v(xcore.vco_out)"], threshold, "rise")
     print(f"cal_done at {done[0] * 1e6:.3f} us, {len(reference)} reference and {len(vco)} VCO edges")
     locked = lock_time(reference, vco, done[0])
     settled = phase_errors(reference[-LOCK_CYCLES:], vco)
-    wave.emit("lock_time_us", locked * 1e6)
-    wave.emit("phase_error_ns", float(np.mean(settled)) * 1e9)
+    waveform.emit("lock_time_us", locked * 1e6)
+    waveform.emit("phase_error_ns", float(np.mean(settled)) * 1e9)
 
 
 if __name__ == "__main__":
-    wave.main(measure)
+    waveform.main(measure)

@@ -1,4 +1,4 @@
-* PFD bench: VCO leading by 1 ns and 10 ns, one missing and one extra reference edge
+* PFD bench: VCO leading by 1 ns and 10 ns, missing and extra reference edges, slow edges
 
 .param T=36.87n
 .param tref=20n
@@ -7,6 +7,8 @@
 .param tmiss={tref+5*T}
 .param textra={tref+4*T}
 .param lead={1.74n}
+.param tslow={1.05*T}
+.param tfast={0.95*T}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -74,13 +76,60 @@ Cupbd upbd 0 5f
 Cdnd dnd 0 5f
 Cdnbd dnbd 0 5f
 
+* Slow clock edges from a weak inverter, about 0.6 ns from 10 to 90%
+.subckt slow in out vdd
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cout out 0 20f
+.ends slow
+
+* part e, slow edges, ref2x at 36% and vco_out at 55%, the VCO 5% slow and leading by 8 ns at first
+Vrefe refe_src 0 pulse({vdd} 0 {tref} {tedge} {tedge} {0.36*T} {T})
+Vvcoe vcoe_src 0 pulse({vdd} 0 {tref-8n} {tedge} {tedge} {0.55*tslow} {tslow})
+Vtape tape_src 0 pulse({vdd} 0 {tref-8n-0.2*tslow} {tedge} {tedge} {0.5*tslow} {tslow})
+Xsrefe refe_src refe vdrv slow
+Xsvcoe vcoe_src vcoe vdrv slow
+Xstape tape_src tape vdrv slow
+Xe refe vcoe tape hold upe upbe dne dnbe vdd 0 pfd
+Cupe upe 0 5f
+Cupbe upbe 0 5f
+Cdne dne 0 5f
+Cdnbe dnbe 0 5f
+
+* part f, slow edges, ref2x at 60% and vco_out at 45%, the VCO 5% fast and lagging by 8 ns at first
+Vreff reff_src 0 pulse({vdd} 0 {tref} {tedge} {tedge} {0.6*T} {T})
+Vvcof vcof_src 0 pulse({vdd} 0 {tref+8n} {tedge} {tedge} {0.45*tfast} {tfast})
+Vtapf tapf_src 0 pulse({vdd} 0 {tref+8n-0.2*tfast} {tedge} {tedge} {0.5*tfast} {tfast})
+Xsreff reff_src reff vdrv slow
+Xsvcof vcof_src vcof vdrv slow
+Xstapf tapf_src tapf vdrv slow
+Xf reff vcof tapf hold upf upbf dnf dnbf vdd 0 pfd
+Cupf upf 0 5f
+Cupbf upbf 0 5f
+Cdnf dnf 0 5f
+Cdnbf dnbf 0 5f
+
 .control
 set num_threads=1
-save v(vdd) v(hold) v(vcoa) v(upa) v(dna) v(vcob) v(upb_) v(dnb_) v(vcoc) v(upc) v(dnc) v(xc.rst) v(refd) v(vcod) v(upd) v(xd.rst) i(vdda)
-tran 50p 400n
+save v(vdd) v(hold) v(vcoa) v(upa) v(dna) v(vcob) v(upb_) v(dnb_) v(vcoc) v(upc) v(dnc) v(xc.rst) v(refd) v(vcod) v(upd) v(xd.rst) i(vdda) v(refe) v(vcoe) v(upe) v(upbe) v(dne) v(dnbe) v(reff) v(vcof) v(upf) v(upbf) v(dnf) v(dnbf)
 set wr_singlescale
 set wr_vecnames
+
+echo "fine steps"
+tran 50p 400n
 wrdata pfd.txt v(vdd) v(hold) v(vcoa) v(upa) v(dna) v(vcob) v(upb_) v(dnb_) v(vcoc) v(upc) v(dnc) v(xc.rst) v(refd) v(vcod) v(upd) v(xd.rst) i(vdda)
+wrdata pfd_slow.txt v(vdd) v(refe) v(vcoe) v(upe) v(upbe) v(dne) v(dnbe) v(reff) v(vcof) v(upf) v(upbf) v(dnf) v(dnbf)
+
+* Repeat with the whole circuit's steps of up to 1 ns, first with the configuration's
+* integration and then with the trapezoidal rule, whose ringing at this tolerance freezes
+* in any node that is left floating.
+echo "coarse steps"
+tran 1n 400n
+wrdata pfd_coarse.txt v(vdd) v(refe) v(vcoe) v(upe) v(upbe) v(dne) v(dnbe) v(reff) v(vcof) v(upf) v(upbf) v(dnf) v(dnbf)
+echo "coarse trapezoidal steps"
+option method=trap trtol=20
+tran 1n 400n
+wrdata pfd_trap.txt v(vdd) v(refe) v(vcoe) v(upe) v(upbe) v(dne) v(dnbe) v(reff) v(vcof) v(upf) v(upbf) v(dnf) v(dnbf)
 quit
 .endc
 

@@ -4,11 +4,18 @@ import os
 
 import numpy as np
 
-from wave import MeasureError, average, crossings, emit, main, read_wrdata
+from waveform import MeasureError, average, crossings, emit, main, read_wrdata
 
 VECTORS = ("v(vdd)", "v(hold)", "v(vcoa)", "v(upa)", "v(dna)", "v(vcob)", "v(upb_)", "v(dnb_)",
            "v(vcoc)", "v(upc)", "v(dnc)", "v(xc.rst)", "v(refd)", "v(vcod)", "v(upd)", "v(xd.rst)",
            "i(vdda)")
+SLOW_VECTORS = ("v(vdd)", "v(refe)", "v(vcoe)", "v(upe)", "v(upbe)", "v(dne)", "v(dnbe)",
+                "v(reff)", "v(vcof)", "v(upf)", "v(upbf)", "v(dnf)", "v(dnbf)")
+SLOW_PARTS = (("v(refe)", "v(vcoe)", "v(upe)", "v(upbe)", "v(dne)", "v(dnbe)"),
+              ("v(reff)", "v(vcof)", "v(upf)", "v(upbf)", "v(dnf)", "v(dnbf)"))
+START_DELAY = 2e-9
+SETTLE = 1e-9
+GRID = 50e-12
 
 
 def pulses(time, value, level):
@@ -44,6 +51,61 @@ def lock_part(time, waves, vco, up, dn, level, release):
     if len(up_pulses) != len(dn_pulses):
         raise MeasureError(f"{up} and {dn}: {len(up_pulses)} against {len(dn_pulses)} pulses")
     return widths(dn_pulses), widths(up_pulses), widths(overlaps)
+
+
+def spurious(time, clock, output, level):
+    # Count output rises with no clock rise of their own shortly before
+    clock_rises = crossings(time, clock, level, "rise")
+    count = 0
+    previous = -np.inf
+    for rise in crossings(time, output, level, "rise"):
+        earlier = clock_rises[clock_rises <= rise]
+        if not len(earlier) or rise - earlier[-1] > START_DELAY or earlier[-1] <= previous:
+            count += 1
+        else:
+            previous = earlier[-1]
+    return count
+
+
+def settled(time, value, level):
+    # Return the highest low and the lowest high level held for SETTLE, away from mid-rail crossings
+    grid = np.arange(time[0], time[-1], GRID)
+    sampled = np.interp(grid, time, value)
+    edges = np.sort(np.concatenate(([time[0], time[-1]], crossings(time, value, level, "rise"),
+                                    crossings(time, value, level, "fall"))))
+    after = np.clip(np.searchsorted(edges, grid), 0, len(edges) - 1)
+    before = np.clip(after - 1, 0, len(edges) - 1)
+    quiet = np.minimum(np.abs(grid - edges[after]), np.abs(grid - edges[before])) >= SETTLE
+    span = int(round(SETTLE / GRID)) + 1
+    if len(grid) < span:
+        raise MeasureError("record shorter than the settling time")
+    windows = np.lib.stride_tricks.sliding_window_view(sampled, span)
+    calm = np.lib.stride_tricks.sliding_window_view(quiet, span).all(axis=1)
+    low = calm & (windows.max(axis=1) < level)
+    high = calm & (windows.min(axis=1) > level)
+    low_level = float(windows[low].min(axis=1).max()) if low.any() else -np.inf
+    high_level = float(windows[high].max(axis=1).min()) if high.any() else np.inf
+    return low_level, high_level
+
+
+def slow_edges(waves, level):
+    # Check the slow-edge parts for spurious pulses and outputs stuck between the rails
+    time = waves["time"]
+    count, low_max, high_min = 0, -np.inf, np.inf
+    for ref, vco, up, upb, dn, dnb in SLOW_PARTS:
+        ref_rises = len(crossings(time, waves[ref], level, "rise"))
+        vco_rises = len(crossings(time, waves[vco], level, "rise"))
+        up_rises = len(crossings(time, waves[up], level, "rise"))
+        dn_rises = len(crossings(time, waves[dn], level, "rise"))
+        if 2 * up_rises < ref_rises or 2 * dn_rises < vco_rises:
+            raise MeasureError(f"{up} and {dn}: {up_rises} and {dn_rises} pulses for "
+                               f"{ref_rises} and {vco_rises} clock edges")
+        count += spurious(time, waves[ref], waves[up], level)
+        count += spurious(time, waves[vco], waves[dn], level)
+        for name in (up, upb, dn, dnb):
+            low, high = settled(time, waves[name], level)
+            low_max, high_min = max(low_max, low), min(high_min, high)
+    return count, low_max, high_min
 
 
 def measure(folder):
@@ -116,6 +178,18 @@ def measure(folder):
     if len(edges_a) < 3:
         raise MeasureError("too few VCO edges in part a")
     emit("idd_ua", -average(time, waves["i(vdda)"], edges_a[0], edges_a[-1]) * 1e6)
+
+    # Check slow clock edges at fine and at whole-circuit time steps
+    count, low_max, high_min = 0, -np.inf, np.inf
+    for name in ("pfd_slow.txt", "pfd_coarse.txt", "pfd_trap.txt"):
+        slow = read_wrdata(os.path.join(folder, name), SLOW_VECTORS)
+        part_count, part_low, part_high = slow_edges(slow, level)
+        print(f"{name}: {part_count} spurious, settled low up to {part_low:.3f} V, "
+              f"high down to {part_high:.3f} V", flush=True)
+        count, low_max, high_min = count + part_count, max(low_max, part_low), min(high_min, part_high)
+    emit("spurious_pulses", count)
+    emit("settled_low_max_v", low_max)
+    emit("settled_high_min_v", high_min)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import numpy as np
 
 import helpers  # noqa: F401
 import decode_post
-import wave
+import waveform
 
 START = 40e-6
 RATE = 330e3
@@ -78,9 +78,9 @@ class FlipTest(unittest.TestCase):
     def test_flips_checked_against_pattern(self):
         flips = np.array([START, START + BIT + 1e-9, START + 2 * BIT + 20e-9, START + 5 * BIT + 30e-9])
         decode_post.check_flips(flips, START, BIT, BITS)
-        with self.assertRaises(wave.MeasureError):
+        with self.assertRaises(waveform.MeasureError):
             decode_post.check_flips(flips[:3], START, BIT, BITS)
-        with self.assertRaises(wave.MeasureError):
+        with self.assertRaises(waveform.MeasureError):
             decode_post.check_flips(flips + 0.3 * BIT, START, BIT, BITS)
 
 

@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import doubler_post  # noqa: E402
-from wave import MeasureError  # noqa: E402
+from waveform import MeasureError  # noqa: E402
 
 VDD = 1.8
 PERIOD = 73.746e-9

@@ -10,7 +10,7 @@ import numpy as np
 
 import helpers
 import lock_post  # noqa: E402
-import wave
+import waveform
 
 PERIOD = 1 / 27.12e6
 
@@ -34,7 +34,7 @@ class LockTimeTest(unittest.TestCase):
 
     def test_limit_is_two_ns(self):
         reference, vco = edges_with_errors([2.5e-9] * 50)
-        with self.assertRaises(wave.MeasureError):
+        with self.assertRaises(waveform.MeasureError):
             lock_post.lock_time(reference, vco, -1e-9)
         reference, vco = edges_with_errors([1.9e-9] * 50)
         self.assertAlmostEqual(lock_post.lock_time(reference, vco, -1e-9), reference[31] + 1e-9, delta=1e-15)
@@ -52,7 +52,7 @@ class LockTimeTest(unittest.TestCase):
 
     def test_never_locked_fails(self):
         reference, vco = edges_with_errors([1e-9] * 31)
-        with self.assertRaises(wave.MeasureError):
+        with self.assertRaises(waveform.MeasureError):
             lock_post.lock_time(reference, vco, -1e-9)
 
     def test_nearest_edge_pairing(self):

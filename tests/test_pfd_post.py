@@ -14,7 +14,7 @@ BENCHES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benche
 sys.path.insert(0, BENCHES)
 
 import pfd_post  # noqa: E402
-from wave import MeasureError  # noqa: E402
+from waveform import MeasureError  # noqa: E402
 
 VDD = 1.8
 PERIOD = 36.87e-9
@@ -83,22 +83,47 @@ def make_waves(up_a=1.0e-9, up_b=1.5e-9, timeout_width=0.81, timeout_end=0.83, s
     return waves
 
 
-def write_waves(folder, waves):
-    names = ["time"] + list(pfd_post.VECTORS)
-    data = np.column_stack([waves[name] for name in names])
-    with open(os.path.join(folder, "pfd.txt"), "w") as handle:
+def make_slow_waves():
+    # Give each clock edge of both slow-edge parts its own short pulse
+    time = np.arange(0, STOP, 50e-12)
+    waves = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    for ref, vco, up, upb, dn, dnb in pfd_post.SLOW_PARTS:
+        refs = 20e-9 + PERIOD * np.arange(0, 10)
+        vcos = refs - 2e-9
+        waves[ref] = square(time, refs, [0.36 * PERIOD] * len(refs))
+        waves[vco] = square(time, vcos, [0.55 * PERIOD] * len(vcos))
+        waves[up] = square(time, refs + 0.2e-9, [1e-9] * len(refs))
+        waves[dn] = square(time, vcos + 0.2e-9, [3e-9] * len(vcos))
+        waves[upb] = VDD - waves[up]
+        waves[dnb] = VDD - waves[dn]
+    return waves
+
+
+def write_file(folder, name, waves, vectors):
+    names = ["time"] + list(vectors)
+    data = np.column_stack([waves[vector] for vector in names])
+    with open(os.path.join(folder, name), "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, data, fmt="%.12e")
 
 
-def run_measure(waves):
+def write_waves(folder, waves, slow=None):
+    write_file(folder, "pfd.txt", waves, pfd_post.VECTORS)
+    slow = make_slow_waves() if slow is None else slow
+    for name in ("pfd_slow.txt", "pfd_coarse.txt", "pfd_trap.txt"):
+        write_file(folder, name, slow, pfd_post.SLOW_VECTORS)
+
+
+def run_measure(waves, slow=None):
     with tempfile.TemporaryDirectory() as folder:
-        write_waves(folder, waves)
+        write_waves(folder, waves, slow)
         output = io.StringIO()
         with contextlib.redirect_stdout(output):
             pfd_post.measure(folder)
     figures = {}
     for line in output.getvalue().splitlines():
+        if " = " not in line:
+            continue
         name, value = line.split(" = ")
         figures[name] = float(value)
     return figures
@@ -118,6 +143,9 @@ class KnownSignals(unittest.TestCase):
         self.assertAlmostEqual(figures["idd_ua"], 5.0, delta=0.01)
         self.assertEqual(figures["long_up_pulses"], 1)
         self.assertAlmostEqual(figures["swallow_margin_ns"], 2.0, delta=0.02)
+        self.assertEqual(figures["spurious_pulses"], 0)
+        self.assertAlmostEqual(figures["settled_low_max_v"], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["settled_high_min_v"], VDD, delta=0.01)
 
     def test_worst_cases_in_both_orders(self):
         print("\nswapping the longer and shorter UP pulse between parts", flush=True)
@@ -143,6 +171,59 @@ class KnownSignals(unittest.TestCase):
         self.assertEqual(run_measure(waves)["hold_pulses"], 1)
 
 
+class SlowEdges(unittest.TestCase):
+    def test_pulse_without_edge(self):
+        print("\ncounting an UP pulse that no reference edge started", flush=True)
+        slow = make_slow_waves()
+        slow["v(upe)"] = np.maximum(slow["v(upe)"], square(slow["time"], [240e-9], [1e-9]))
+        # Each of the three records carries it
+        self.assertEqual(run_measure(make_waves(), slow)["spurious_pulses"], 3)
+
+    def test_second_pulse_after_one_edge(self):
+        print("\ncounting a second DN pulse after a single VCO edge", flush=True)
+        slow = make_slow_waves()
+        vcos = 20e-9 - 2e-9 + PERIOD * np.arange(0, 10)
+        starts = list(vcos + 0.2e-9) + [vcos[4] + 1.2e-9]
+        widths = [3e-9] * len(vcos) + [0.5e-9]
+        widths[4] = 0.5e-9
+        slow["v(dnf)"] = square(slow["time"], starts, widths)
+        self.assertEqual(run_measure(make_waves(), slow)["spurious_pulses"], 3)
+
+    def test_output_stuck_between_rails(self):
+        print("\nfinding DN held at 1.0 V", flush=True)
+        slow = make_slow_waves()
+        time = slow["time"]
+        stuck = (time > 150e-9) & (time < 168e-9)
+        slow["v(dne)"] = np.where(stuck, 1.0, slow["v(dne)"])
+        figures = run_measure(make_waves(), slow)
+        self.assertAlmostEqual(figures["settled_high_min_v"], 1.0, delta=0.01)
+
+    def test_low_level_off_rail(self):
+        print("\nfinding UPB held at 0.5 V", flush=True)
+        slow = make_slow_waves()
+        time = slow["time"]
+        slow["v(upbf)"] = np.where((time > 100e-9) & (time < 105e-9), 0.5, slow["v(upbf)"])
+        figures = run_measure(make_waves(), slow)
+        self.assertAlmostEqual(figures["settled_low_max_v"], 0.5, delta=0.01)
+
+    def test_numerical_ringing_ignored(self):
+        print("\nignoring ringing of one sample on a flat output", flush=True)
+        slow = make_slow_waves()
+        time = slow["time"]
+        ringing = 0.15 * np.sign(np.sin(2 * np.pi * time / 2e-9))
+        slow["v(upe)"] = np.clip(slow["v(upe)"] + np.where(slow["v(upe)"] < 0.9, np.abs(ringing), 0), 0, VDD)
+        figures = run_measure(make_waves(), slow)
+        self.assertLess(figures["settled_low_max_v"], 0.2)
+        self.assertEqual(figures["spurious_pulses"], 0)
+
+    def test_missing_pulses_fail(self):
+        print("\nmeasuring a slow-edge part whose UP output never moves", flush=True)
+        slow = make_slow_waves()
+        slow["v(upe)"] = np.zeros_like(slow["time"])
+        with self.assertRaises(MeasureError):
+            run_measure(make_waves(), slow)
+
+
 class BadInput(unittest.TestCase):
     def run_script(self, folder):
         environment = dict(os.environ, SIGNOFF_DIR=folder)
@@ -166,11 +247,7 @@ class BadInput(unittest.TestCase):
         waves = make_waves()
         del waves["v(xc.rst)"]
         with tempfile.TemporaryDirectory() as folder:
-            names = ["time"] + [name for name in pfd_post.VECTORS if name in waves]
-            data = np.column_stack([waves[name] for name in names])
-            with open(os.path.join(folder, "pfd.txt"), "w") as handle:
-                handle.write(" ".join(names) + "\n")
-                np.savetxt(handle, data, fmt="%.12e")
+            write_file(folder, "pfd.txt", waves, [name for name in pfd_post.VECTORS if name in waves])
             with self.assertRaises(MeasureError):
                 pfd_post.measure(folder)
 

@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import vco_post  # noqa: E402
-from wave import MeasureError  # noqa: E402
+from waveform import MeasureError  # noqa: E402
 
 VDD = 1.8
 STEP = 20e-12

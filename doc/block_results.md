@@ -8,17 +8,17 @@ The VCO bench sweeps every trim code at vctrl = vmid, then steps vctrl by 100 mV
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fmin_mhz (code 0) | 20.59 | 17.25 | 22.13 |
-| fmax_mhz (code 31) | 44.73 | 36.42 | 50.62 |
-| step_max_pct (share of 27.12 MHz) | 3.06 | 2.42 | 3.54 |
-| msb_step_lsb | 0.95 | 0.93 | 0.96 |
+| fmin_mhz (code 0) | 20.59 | 17.26 | 22.13 |
+| fmax_mhz (code 31) | 44.73 | 35.49 | 51.75 |
+| step_max_pct (share of 27.12 MHz) | 3.06 | 2.31 | 3.65 |
+| msb_step_lsb | 0.95 | 0.93 | 0.97 |
 | kv_mhz_per_v | 23.1 | 18.6 | 23.2 |
 | duty_pct | 50.9 | 51.7 | 49.2 |
 | tap_phase (periods) | 0.786 | 0.792 | 0.784 |
-| start_delay_ns | 20.8 | 20.2 | 20.9 |
-| idd_ua (VCO, bias and the two 2.5 uA sinks) | 18.6 | 15.7 | 26.0 |
+| start_delay_ns | 20.8 | 20.6 | 20.7 |
+| idd_ua (VCO, bias and the two 2.5 uA sinks) | 18.6 | 15.6 | 26.1 |
 
-The crossing ff at -10 C and 1.89 V with the passives low, where the VCO is fastest, was run once by hand from a copy of the tt deck with its corner edited: fmin 23.30 MHz, fmax 51.72 MHz, largest step 3.55%, Kv 27.1 MHz/V. The other crossings have not been run.
+The crossing ff at -10 C and 1.89 V with the passives low, where the VCO is fastest, was run with `signoff sim signoff/bpsk_demod.toml vco --corner ff_hot --at temp=-10 --samples 0` on the schematic: fmin 23.52 MHz, fmax 53.35 MHz, largest step 3.75%, msb_step_lsb 0.98, Kv 27.3 MHz/V, duty cycle 50.7% and tap_phase 0.785. The other crossings have not been run.
 
 The bias bench opens the reference loop at the OTA's feedback input for `.ac` only.
 
@@ -47,17 +47,22 @@ The delay of the RC branch moves only the falling edges of ref2x and the flip po
 
 ## Phase-frequency detector
 
+The pfd bench drives the PFD through kit buffers with the VCO leading by 1 ns and by 10 ns, with one reference edge missing, and with an extra reference edge while the VCO leads by 1.74 ns. Two more parts drive both clocks through weak inverters (about 0.6 ns edges) at the duty cycles of the doubler's and the VCO's corners (ref2x 36% and 60%, vco_out 55% and 45%) with the VCO 5% off frequency, each at fine steps, at 1 ns steps and at 1 ns steps with the trapezoidal rule.
+
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dn_1ns_ns (VCO leading by 1 ns, with the reset) | 3.99 | 4.93 | 3.38 |
-| dn_10ns_ns | 13.02 | 13.98 | 12.39 |
-| reset_pulse_ns | 3.00 | 3.94 | 2.38 |
-| timeout_dn_t (periods) | 0.804 | 0.805 | 0.803 |
-| timeout_end_t (periods) | 0.812 | 0.817 | 0.809 |
-| swallow_margin_ns | 2.13 | 3.53 | 1.25 |
-| idd_ua | 2.92 | 2.71 | 3.15 |
+| dn_1ns_ns (VCO leading by 1 ns, with the reset) | 4.36 | 5.54 | 3.65 |
+| dn_10ns_ns | 13.39 | 14.58 | 12.67 |
+| reset_pulse_ns | 3.36 | 4.53 | 2.64 |
+| timeout_dn_t (periods) | 0.807 | 0.812 | 0.804 |
+| timeout_end_t (periods) | 0.823 | 0.834 | 0.817 |
+| swallow_margin_ns | 2.87 | 4.57 | 1.82 |
+| spurious_pulses | 0 | 0 | 0 |
+| settled_low_max_v | 0.000 | 0.000 | 0.000 |
+| settled_high_min_v | 1.800 | 1.709 | 1.890 |
+| idd_ua | 5.89 | 5.60 | 6.35 |
 
-swallow_margin_ns is how long the reset lasts past the normal reference edge that follows an extra edge, with the VCO leading by 1.74 ns. The reset pulse is shortest at ff and -10 C, 2.24 ns (`--corner ff_hot --at temp=-10`, run once).
+swallow_margin_ns is how long the reset lasts past the normal reference edge that follows an extra edge. The PFD has 51 transistors.
 
 ## Charge-pump buffer
 
