@@ -62,9 +62,12 @@ it says otherwise, and its figures are in the README.
        time budgets.
      - moderate
      - The CPU time of one simulated microsecond is measured and recorded in the README,
-       benches save only what they measure, and the truncation-error tolerance was chosen
-       against a run at the default tolerance.
-     - The CPU figure in the README, and the CI run time.
+       benches save only what they measure, the PFD and the VCO were redrawn with half their
+       transistors, and the integration settings were chosen against runs at tighter
+       settings.
+     - The CPU figure in the README (about 29 s per simulated microsecond, so the decode
+       benches take about 28 minutes, above the 15 minutes planned). The comparison of the
+       settings covered latch behaviour over 12 us and the calibration at tt only.
    * - R7
      - freerun cannot reopen the loop once the logic has stopped its clocks.
      - moderate

@@ -22,9 +22,21 @@ carrier_in ─► input_buffer ─┬─► doubler (RC delay, Schmitt, AOI XOR)
 
 ## Results
 
-STATUS_TABLE
+| Row (specification) | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| VCO frequency error after calibration | within 4% | +0.07% (code 8) | -0.61% (code 16) | -0.34% (code 5) | cal |
+| VCO frequency error after calibration, five mismatch samples | within 4% | -1.68% to +0.59% (codes 7 to 10) | | | cal |
+| Calibration time from reset release | at most 20 us | 15.77 us | 15.77 us | 15.77 us | cal |
+| Lock time from the end of calibration | at most 15 us | 1.18 us | 4.02 us | 3.94 us | lock |
+| Bit errors, 6-bit pattern at 330 kb/s | 0 | 0 | 0 | 4 (not met) | decode |
+| Control-voltage ripple at a phase flip | at most 25 mV | 12.0 mV | 9.6 mV | 15.1 mV | decode |
+| Supply current, largest phase average | at most 150 uA at tt | 74.0 uA | 62.9 uA | 98.7 uA | decode |
+| Bit errors at 660 kb/s (stretch) | 0 at tt | 0 | | | decode_fast |
+| Buffer phase margin over the control range | at least 60 deg | 89.3 deg | 89.6 deg | 88.9 deg | cp_buffer |
 
-Every figure above comes from the schematic (transistors with junction areas and estimated wire loads), with the search logic in Icarus through ngspice's d_cosim, in the run named in the table. No block is drawn yet, so nothing comes from an extracted layout. The rows that are not met, and every part not built yet, stand in `signoff/pending` with their reasons.
+Each figure was made by `make bench BENCH=<bench> CORNER=<corner>` (one `signoff sim` run of that bench at that corner) on the schematic, with the search logic co-simulated (the mismatch row by `signoff sim signoff/bpsk_demod.toml cal --corner tt --samples 5`). The model's rows (the 1,024-bit pseudorandom pattern and the model's lock time), the logic's bench and its flow are not in this table: see `signoff/pending`. The supply current is the largest of the averages over calibration, lock and data, and it leaves out the search logic, which runs in Icarus and draws nothing from vdd.
+
+Every figure above comes from the schematic (transistors with junction areas and estimated wire loads). No block is drawn yet, so nothing comes from an extracted layout. The rows that are not met, and every part not built yet, stand in `signoff/pending` with their reasons. The block benches (VCO, bias, doubler, PFD, buffer) and their figures at the three corners are in `doc/block_results.md`.
 
 ## Getting started
 
@@ -89,7 +101,19 @@ Each block is one subcircuit in `circuits/`, and `circuits/core.sp` joins them. 
 
 ## Simulation cost
 
-CPU_SECTION
+One simulated microsecond of the whole circuit at tt takes about 29 s of CPU on one core of this machine (decode bench at tt, `make main`, 57.7 us simulated in 27 min 49 s of user time, schematic). The calibration phase costs the same per microsecond as the loop phases (cal bench at tt, 21.5 us in 10 min 40 s). The longest runs are therefore the decode benches, at about 28 minutes each, which is above the 15 minutes that the plan allows. A whole `signoff run` simulates about 550 us of the whole circuit over its corners and mismatch samples and takes roughly an hour on 8 cores.
+
+These were tried:
+
+| Change | Effect |
+|---|---|
+| Decks save only the nodes that their measures read | smaller records, no change in CPU time |
+| `set xtrtol` in each whole-circuit deck | ngspice lowers trtol to 1 once an XSPICE device is present; keeping the configuration's tolerance removed a factor of 5 in time steps |
+| trapezoidal rule at trtol 20 | 1.8 times faster than the default, but it stepped 1 ns across clock edges, the retime latches flipped between edges and the clock nodes rang by 0.1 V; rejected |
+| Gear integration at trtol 20 with the step held to 0.2 ns | no latch flips in 12 us of calibration (runs by hand with the latches probed); adopted |
+| PFD redrawn from 104 to 51 transistors, VCO from 149 to 78, logic buffers from buf_2 to buf_1 | about a quarter fewer devices in the core |
+
+Each transistor costs time at every step and the VCO runs throughout, so the remaining cost is the time step that the ring's and the PFD's edges need. Starting the data earlier than 40 us would shorten the decode benches and make them harder, and has not been done.
 
 ## Documents
 
