@@ -65,9 +65,10 @@ it says otherwise, and its figures are in the README.
        benches save only what they measure, the PFD and the VCO were redrawn with half their
        transistors, and the integration settings were chosen against runs at tighter
        settings.
-     - The CPU figure in the README (about 29 s per simulated microsecond, so the decode
-       benches take about 28 minutes, above the 15 minutes planned). The comparison of the
-       settings covered latch behaviour over 12 us and the calibration at tt only.
+     - The CPU figure in the README (about 23 s per simulated microsecond, so the decode
+       benches take 21 to 23 minutes, above the 15 minutes planned). The settings were compared
+       with tighter runs on latch behaviour over 12 us and on the calibration at tt
+       (same code, +0.13% against +0.07%), not on lock or decode.
    * - R7
      - freerun cannot reopen the loop once the logic has stopped its clocks.
      - moderate

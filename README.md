@@ -28,9 +28,9 @@ carrier_in ─► input_buffer ─┬─► doubler (RC delay, Schmitt, AOI XOR)
 | VCO frequency error after calibration, five mismatch samples | within 4% | -1.68% to +0.59% (codes 7 to 10) | | | cal |
 | Calibration time from reset release | at most 20 us | 15.77 us | 15.77 us | 15.77 us | cal |
 | Lock time from the end of calibration | at most 15 us | 1.18 us | 4.02 us | 3.94 us | lock |
-| Bit errors, 6-bit pattern at 330 kb/s | 0 | 0 | 0 | 4 (not met) | decode |
-| Control-voltage ripple at a phase flip | at most 25 mV | 12.0 mV | 9.6 mV | 15.1 mV | decode |
-| Supply current, largest phase average | at most 150 uA at tt | 74.0 uA | 62.9 uA | 98.7 uA | decode |
+| Bit errors, 6-bit pattern at 330 kb/s | 0 | 0 | 0 | 0 | decode |
+| Control-voltage ripple at a phase flip | at most 25 mV | 12.0 mV | 9.6 mV | 15.2 mV | decode |
+| Supply current, largest phase average | at most 150 uA at tt | 74.5 uA | 63.2 uA | 93.2 uA | decode |
 | Bit errors at 660 kb/s (stretch) | 0 at tt | 0 | | | decode_fast |
 | Buffer phase margin over the control range | at least 60 deg | 89.3 deg | 89.6 deg | 88.9 deg | cp_buffer |
 
@@ -49,7 +49,7 @@ Two commands do all the set-up on a fresh machine:
 | `make main` | compiles the search logic and runs the whole circuit decoding the 6-bit pattern at the typical corner |
 | `make test` | runs the measurement tests, then `signoff run` whole on every configuration in `signoff/` |
 
-`make bench BENCH=vco CORNER=ff_hot` runs one bench at one corner. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
+Both install NumPy into a private environment under `build/venv` first. `make bench BENCH=vco CORNER=ff_hot` runs one bench at one corner. CI runs `.ci/run`, which installs make if it is missing, checks the tools and then calls `make test`.
 
 ## Sign-off
 
@@ -82,7 +82,7 @@ Each block is one subcircuit in `circuits/`, and `circuits/core.sp` joins them. 
 | buffer | cp_buffer.sp | unity-gain OTA that holds vbuf at vctrl |
 | loop filter | loop_filter.sp | R1 19 kOhm with C1 56 pF, C2 5 pF |
 | VCO | vco.sp | pair against vmid, base current, 5-bit trim, five current-starved stages, tap for the time-out |
-| divider | divider.sp | TSPC toggle flip-flop |
+| divider | divider.sp | static master-slave toggle flip-flop |
 | data path | data_path.sp | XOR, RC low-pass, Schmitt slicer |
 | bias | bias.sp | vdd/2 across a poly resistor, held by a small loop |
 | mid-rail | midrail.sp | 1.8 MOhm divider for vmid, switched 78 kOhm divider that precharges vctrl, C1 and vmid |
@@ -101,7 +101,7 @@ Each block is one subcircuit in `circuits/`, and `circuits/core.sp` joins them. 
 
 ## Simulation cost
 
-One simulated microsecond of the whole circuit at tt takes about 29 s of CPU on one core of this machine (decode bench at tt, `make main`, 57.7 us simulated in 27 min 49 s of user time, schematic). The calibration phase costs the same per microsecond as the loop phases (cal bench at tt, 21.5 us in 10 min 40 s). The longest runs are therefore the decode benches, at about 28 minutes each, which is above the 15 minutes that the plan allows. A whole `signoff run` simulates about 550 us of the whole circuit over its corners and mismatch samples and takes roughly an hour on 8 cores.
+One simulated microsecond of the whole circuit at tt takes about 23 s of CPU on one core of this machine (decode bench at tt, `make bench BENCH=decode CORNER=tt`, 57.7 us simulated in 22 min 17 s of user time, schematic). The calibration phase costs a little more per microsecond than the loop phases (cal bench at tt, 21.5 us in 10 min 40 s, about 30 s per microsecond). The longest runs are therefore the decode benches, at 21 to 23 minutes each at the three corners, which is above the 15 minutes that the plan allows. A whole `signoff run` simulates about 550 us of the whole circuit over its corners and mismatch samples and takes roughly an hour on 8 cores.
 
 These were tried:
 
