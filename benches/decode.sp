@@ -1,6 +1,7 @@
 BPSK demodulator decoding six bits at 330 kb/s from power-up
 
 .param reset_width = 4u
+.param carrier_duty = 0.5
 .param freerun = 0
 .param rate = 330e3
 .param data_start = 40u

@@ -6,8 +6,9 @@ Vdd vdd_source 0 pwl(0 0 100n {vdd})
 Rdd vdd_source vdd 0.5
 Vbench vbench 0 {vdd}
 
-* Carrier, a pulse and the data made into BPSK by a kit XOR and buffer
-Vcarrier carrier_pulse 0 pulse(0 {vdd} 0 1n 1n {carrier_period/2-1n} {carrier_period})
+* Carrier, a pulse and the data made into BPSK by a kit XOR and buffer. Its high time,
+* between the 50% points of the 1 ns edges, is carrier_duty of the period (each deck sets it).
+Vcarrier carrier_pulse 0 pulse(0 {vdd} 0 1n 1n {carrier_duty*carrier_period-1n} {carrier_period})
 Xmodulator carrier_pulse data 0 0 vbench vbench carrier_xor sky130_fd_sc_hd__xor2_1
 Xcarrier_driver carrier_xor 0 0 vbench vbench carrier_in sky130_fd_sc_hd__buf_4
 

@@ -1,6 +1,7 @@
 BPSK demodulator lock from power-up
 
 .param reset_width = 4u
+.param carrier_duty = 0.5
 .param freerun = 0
 Vdata data 0 0
 .include $ROOT/circuits/core.sp

@@ -111,8 +111,11 @@ it says otherwise, and its figures are in the README.
      - serious
      - carrier_in is specified for a duty cycle of 48 to 52%. The PFD reset pulse is at
        least 2.2 ns at ff_hot.
-     - doubler bench at 48% and 52% duty (edge spacing, outside CI), pfd bench
-       (reset_pulse_ns). Decode at both ends of the duty range is pending.
+     - doubler bench (duty48 and duty52 edge spacings), pfd bench (reset_pulse_ns), and
+       the row decode_errors_duty: decode at 48% and 52% duty at ff_hot. The case held
+       there (4 and 1 errors), but the loop did not slip: the divider held its state for
+       a cycle. Two attempts did not remove it; the row is listed as unmet in
+       signoff/pending. Decode at those duties at tt and ss_cold has not been run.
    * - D2
      - The supply figure leaves out the search logic, which runs in Icarus and draws
        nothing from vdd, so a chip at 155 uA can report 145 uA.

@@ -32,6 +32,7 @@ carrier_in ─► input_buffer ─┬─► doubler (RC delay, Schmitt, AOI XOR)
 | Control-voltage ripple at a phase flip | at most 25 mV | 12.0 mV | 9.6 mV | 15.2 mV | decode |
 | Supply current, largest phase average | at most 150 uA at tt | 74.5 uA | 63.2 uA | 93.2 uA | decode |
 | Bit errors at 660 kb/s (stretch) | 0 at tt | 0 | | | decode_fast |
+| Bit errors at 48% and 52% carrier duty | 0 | | | 4 and 1 (not met) | decode_duty |
 | Buffer phase margin over the control range | at least 60 deg | 89.3 deg | 89.6 deg | 88.9 deg | cp_buffer |
 
 Each figure was made by `make bench BENCH=<bench> CORNER=<corner>` (one `signoff sim` run of that bench at that corner) on the schematic, with the search logic co-simulated (the mismatch row by `signoff sim signoff/bpsk_demod.toml cal --corner tt --samples 5`). The model's rows (the 1,024-bit pseudorandom pattern and the model's lock time), the logic's bench and its flow are not in this table: see `signoff/pending`. The supply current is the largest of the averages over calibration, lock and data, and it leaves out the search logic, which runs in Icarus and draws nothing from vdd.

@@ -40,10 +40,16 @@ The doubler bench drives the input buffer and the doubler from a kit XOR and buf
 | duty_pct | 47.3 | 60.2 | 36.2 |
 | delay_ns | 17.6 | 22.4 | 13.5 |
 | extra_edges | 5 | 1 | 8 |
-| missing_edges | 2 | 2 | 2 |
+| missing_edges | 2 | 3 | 2 |
 | early_edges | 3 | 4 | 2 |
+| idd_ua (doubler) | 8.31 | 7.51 | 9.05 |
+| buffer_idd_ua (input buffer) | 1.15 | 1.11 | 1.26 |
+| duty48_spacing_short_ns / long | 35.42 / 38.33 | 35.37 / 38.37 | 35.39 / 38.35 |
+| duty52_spacing_short_ns / long | 35.37 / 38.37 | 35.42 / 38.33 | 35.40 / 38.34 |
 
-The delay of the RC branch moves only the falling edges of ref2x and the flip positions that give extra or early edges. At tt, a flip on a carrier edge loses one edge, flips 0.5 to 18 ns after an edge change nothing, flips 19 to 23 ns after give one extra edge, and flips 25 to 35 ns after move the next edge early by 12 to 2 ns. With a carrier of 48% or 52% duty, the spacing of ref2x rising edges alternates between 0.48 and 0.52 of a period at every corner (run once by hand).
+This table was made on 2026-12-23 by `signoff sim signoff/bpsk_demod.toml doubler --corner tt,ss_cold,ff_hot --samples 0` on the schematic.
+
+The delay of the RC branch moves only the falling edges of ref2x and the flip positions that give extra or early edges. At tt, a flip on a carrier edge loses one edge, flips 0.5 to 18 ns after an edge change nothing, flips 19 to 23 ns after give one extra edge, and flips 25 to 35 ns after move the next edge early by 12 to 2 ns. With a carrier of 48% or 52% duty, the spacing of ref2x rising edges alternates between 0.48 and 0.52 of a period at every corner (the duty48 and duty52 rows above: 36.87 ns less or more 1.5 ns).
 
 ## Phase-frequency detector
 
