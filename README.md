@@ -24,10 +24,10 @@ carrier_in ─► input_buffer ─┬─► doubler (RC delay, Schmitt, AOI XOR)
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| VCO frequency error after calibration | within 4% | +0.07% (code 8) | -0.61% (code 16) | -0.34% (code 5) | cal |
-| VCO frequency error after calibration, five mismatch samples | within 4% | -1.68% to +0.59% (codes 7 to 10) | | | cal |
-| Calibration time from reset release | at most 20 us | 15.77 us | 15.77 us | 15.77 us | cal |
-| Lock time from the end of calibration | at most 15 us | 1.18 us | 4.02 us | 3.94 us | lock |
+| VCO frequency error after calibration | within 4% | +0.07% (code 8) | -0.60% (code 16) | -0.34% (code 5) | cal |
+| VCO frequency error after calibration, five mismatch samples | within 4% | -1.20% to +0.41% (codes 8 to 11) | | | cal |
+| Calibration time from reset release | at most 20 us | 15.76 us | 15.77 us | 15.76 us | cal |
+| Lock time from the end of calibration | at most 15 us | 1.18 us | 3.98 us | 3.94 us | lock |
 | Bit errors, 6-bit pattern at 330 kb/s | 0 | 0 | 0 | 0 | decode |
 | Control-voltage ripple at a phase flip | at most 25 mV | 12.0 mV | 9.6 mV | 15.2 mV | decode |
 | Supply current, largest phase average | at most 150 uA at tt | 74.5 uA | 63.2 uA | 93.2 uA | decode |
@@ -35,7 +35,7 @@ carrier_in ─► input_buffer ─┬─► doubler (RC delay, Schmitt, AOI XOR)
 | Bit errors at 48% and 52% carrier duty | 0 | | | 4 and 1 (not met) | decode_duty |
 | Buffer phase margin over the control range | at least 60 deg | 89.3 deg | 89.6 deg | 88.9 deg | cp_buffer |
 
-Each figure was made by `make bench BENCH=<bench> CORNER=<corner>` (one `signoff sim` run of that bench at that corner) on the schematic, with the search logic co-simulated (the mismatch row by `signoff sim signoff/bpsk_demod.toml cal --corner tt --samples 5`). The model's rows (the 1,024-bit pseudorandom pattern and the model's lock time), the logic's bench and its flow are not in this table: see `signoff/pending`. The supply current is the largest of the averages over calibration, lock and data, and it leaves out the search logic, which runs in Icarus and draws nothing from vdd.
+Each figure comes from the sign-off run of CI's `.ci/run` on a clean clone of commit 408eb35 on 2026-12-23 (`signoff run signoff/bpsk_demod.toml`, which ended SIGNOFF OPEN), on the schematic, with the search logic co-simulated; the supply current at ss_cold and ff_hot is printed by the same decode runs, where the specification holds it at tt only. The model's rows (the 1,024-bit pseudorandom pattern and the model's lock time), the logic's bench and its flow are not in this table: see `signoff/pending`. The supply current is the largest of the averages over calibration, lock and data, and it leaves out the search logic, which runs in Icarus and draws nothing from vdd.
 
 Every figure above comes from the schematic (transistors with junction areas and estimated wire loads). No block is drawn yet, so nothing comes from an extracted layout. The rows that are not met, and every part not built yet, stand in `signoff/pending` with their reasons. The block benches (VCO, bias, doubler, PFD, buffer) and their figures at the three corners are in `doc/block_results.md`.
 
@@ -102,7 +102,7 @@ Each block is one subcircuit in `circuits/`, and `circuits/core.sp` joins them. 
 
 ## Simulation cost
 
-One simulated microsecond of the whole circuit at tt takes about 23 s of CPU on one core of this machine (decode bench at tt, `make bench BENCH=decode CORNER=tt`, 57.7 us simulated in 22 min 17 s of user time, schematic). The calibration phase costs a little more per microsecond than the loop phases (cal bench at tt, 21.5 us in 10 min 40 s, about 30 s per microsecond). The longest runs are therefore the decode benches, at 21 to 23 minutes each at the three corners, which is above the 15 minutes that the plan allows. A whole `signoff run` simulates about 550 us of the whole circuit over its corners and mismatch samples and takes roughly an hour on 8 cores.
+One simulated microsecond of the whole circuit at tt takes about 23 s of CPU on one core of this machine (decode bench at tt, `make bench BENCH=decode CORNER=tt`, 57.7 us simulated in 22 min 17 s of user time, schematic). The calibration phase costs a little more per microsecond than the loop phases (cal bench at tt, 21.5 us in 10 min 40 s, about 30 s per microsecond). The longest runs are therefore the decode benches, at 21 to 23 minutes each at the three corners, which is above the 15 minutes that the plan allows. A whole `signoff run` simulates about 670 us of the whole circuit over its corners, duty cycles and mismatch samples; its specification check took 52 minutes of wall time on 8 cores in the CI run named under Results.
 
 These were tried:
 
