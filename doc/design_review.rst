@@ -113,7 +113,7 @@ it says otherwise, and its figures are in the README.
        least 2.2 ns at ff_hot.
      - doubler bench (duty48 and duty52 edge spacings), pfd bench (reset_pulse_ns), and
        the row decode_errors_duty: decode at 48% and 52% duty at ff_hot. The case held
-       there (4 and 1 errors), but the loop did not slip: the divider held its state for
+       there (4 and 1 errors, sign-off run of 408eb35, schematic), but the loop did not slip: the divider held its state for
        a cycle. Two attempts did not remove it; the row is listed as unmet in
        signoff/pending. Decode at those duties at tt and ss_cold has not been run.
    * - D2
