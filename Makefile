@@ -8,7 +8,7 @@ VENV := build/venv
 # Post scripts run as python3, so the private environment goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup logic clean-logic main bench test unit signoff clean
+.PHONY: all setup logic clean-logic main bench test unit signoff clean tight
 
 all: logic
 
@@ -52,3 +52,16 @@ signoff: setup logic
 
 clean:
 	rm -rf build spec
+
+# Compare the whole-circuit settings with a tight run, outside CI
+# Four runs in parallel: decode at ff_hot with 52% duty and lock at tt, each at the
+# settings in use and at tolerance 1, reltol 1e-4 and 50 ps steps (about 3 hours).
+TIGHT := build/tight
+tight: setup logic
+	@echo "decode at ff_hot with 52% duty and lock at tt, in use and tight; about 3 hours"
+	signoff sim signoff/bpsk_demod.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --out $(TIGHT)/decode > $(TIGHT)_decode.log 2>&1 & \
+	signoff sim signoff/bpsk_demod.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at tight=1 --out $(TIGHT)/decode_tight > $(TIGHT)_decode_tight.log 2>&1 & \
+	signoff sim signoff/bpsk_demod.toml lock --corner tt --samples 0 --out $(TIGHT)/lock > $(TIGHT)_lock.log 2>&1 & \
+	signoff sim signoff/bpsk_demod.toml lock --corner tt --samples 0 --at tight=1 --out $(TIGHT)/lock_tight > $(TIGHT)_lock_tight.log 2>&1 & \
+	wait
+	@tail -n 4 $(TIGHT)_*.log

@@ -48,3 +48,38 @@ Cclk_vco clk_vco 0 20f
 Cdata_out data_out 0 50f
 Ccarrier_out carrier_out 0 50f
 Ccal_done cal_done 0 50f
+
+* Nodes of the trim code
+.save v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+
+* Simulator settings and the run
+* ngspice lowers trtol to 1 for the whole circuit once an XSPICE device is present, so
+* set the XSPICE tolerance back to ngspice's default of 7. Hold the step to 0.2 ns,
+* because a 0.5 ns step made the divider chatter. tight = 1 gives the comparison run.
+.param tight = 0
+.csparam tight = {tight}
+.csparam stop_time = {stop_time}
+.control
+set num_threads=1
+if tight
+  set xtrtol=1
+  option trtol=1 reltol=1e-4 method=gear
+  let max_step = 50p
+else
+  set xtrtol=7
+  option klu bypass=1
+  let max_step = 0.2n
+end
+tran $&max_step $&stop_time uic
+
+* Trim code kept by the search
+meas tran cal_end when v(cal_done)=0.9 rise=1
+let settled = cal_end + 0.5u
+meas tran bit4 find v(trim4) at=$&settled
+meas tran bit3 find v(trim3) at=$&settled
+meas tran bit2 find v(trim2) at=$&settled
+meas tran bit1 find v(trim1) at=$&settled
+meas tran bit0 find v(trim0) at=$&settled
+let trim_code = 16*(bit4 gt 0.9) + 8*(bit3 gt 0.9) + 4*(bit2 gt 0.9) + 2*(bit1 gt 0.9) + (bit0 gt 0.9)
+echo "trim_code = $&trim_code"
+.endc
