@@ -31,8 +31,13 @@ clean-logic:
 	rm -f $(LOGIC)
 
 # Run the whole circuit decoding the pattern at one corner
+MAIN := build/signoff/main_$(CORNER)
 main: setup logic
-	signoff sim signoff/bpsk_demod.toml decode --corner $(CORNER) --samples 0 --out build/signoff/main_$(CORNER)
+	@echo "Simulating the whole circuit at $(CORNER) from power-up: 4 us of reset, calibration,"
+	@echo "lock, and six bits at 330 kb/s after a 30 us preamble, 48 us in all. This takes"
+	@echo "about 12 minutes on one core and prints nothing until it ends."
+	signoff sim signoff/bpsk_demod.toml decode --corner $(CORNER) --samples 0 --out $(MAIN)
+	@grep -h "bits" $(MAIN)/spec/decode/$(CORNER)/post.log
 
 # Run one bench at one corner, for example make bench BENCH=vco CORNER=ff_hot
 bench: setup logic
@@ -65,3 +70,21 @@ tight: setup logic
 	signoff sim signoff/bpsk_demod.toml lock --corner tt --samples 0 --at tight=1 --out $(TIGHT)/lock_tight > $(TIGHT)_lock_tight.log 2>&1 & \
 	wait
 	@tail -n 4 $(TIGHT)_*.log
+
+# Run the block benches at the crossings once, outside CI
+# The crossings are extra corners in a configuration built under build/, because CI runs
+# every configuration in signoff/ whole. The VCO's crossings wait for the drawn VCO.
+CROSSINGS := ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
+CROSSINGS_OUT := build/crossings
+
+.PHONY: crossings-blocks
+
+build/crossings.toml: signoff/bpsk_demod.toml benches/crossing_corners.toml
+	mkdir -p $(dir $@)
+	cat $^ > $@.new
+	signoff validate $@.new
+	mv $@.new $@
+
+crossings-blocks: setup build/crossings.toml
+	@echo "doubler, pfd, cp_buffer and bias at $(CROSSINGS), two cores, about 5 minutes"
+	signoff sim build/crossings.toml doubler pfd cp_buffer bias --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSSINGS_OUT)

@@ -1,6 +1,34 @@
 # Block results
 
-Each table below was made by `signoff sim signoff/bpsk_demod.toml BENCH --corner CORNER --samples 0` on the schematic, at the three corners that CI runs: tt (1.80 V, 27 C), ss_cold (1.71 V, -10 C, resistors and capacitors high) and ff_hot (1.89 V, 85 C, resistors and capacitors low). The sign-off run repeats every one of them.
+Each block has its own bench, which drives the block from ideal sources or kit cells and prints its figures. The tables below were made on the schematic at the three corners that CI runs: tt (1.80 V, 27 C), ss_cold (1.71 V, -10 C, resistors and capacitors high) and ff_hot (1.89 V, 85 C, resistors and capacitors low). Every run used ngspice's default integration (trapezoidal rule, trtol 7), because the configuration no longer sets simulator options. The circuits and benches were those of commit f8a5866. Each run has its own folder, made by
+
+```
+signoff sim signoff/bpsk_demod.toml BENCH --corner CORNER --samples 0 --out build/blocks/BENCH_CORNER
+```
+
+and the sign-off run repeats every one of them. You can rerun one with `make bench BENCH=pfd CORNER=ss_cold`.
+
+## Block rows
+
+Every block row of `signoff/bpsk_demod.toml` and its included limits is met at the three corners.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| vco_trim_step | at most 5% | 3.06 | 2.31 | 3.66 |
+| vco_range_low | at most 25.83 MHz | 20.59 | 17.26 | 22.13 |
+| vco_range_high | at least 28.48 MHz | 44.74 | 35.50 | 51.76 |
+| vco_tap_phase | 0.7 to 0.85 T | 0.786 | 0.792 | 0.784 |
+| doubler_edge_offset | at most 1 ns | 0.33 | 0.48 | 0.25 |
+| pfd_reset_pulse | at least 2.2 ns | 3.36 | 4.54 | 2.64 |
+| pfd_timeout_width | at most 0.85 T | 0.807 | 0.812 | 0.804 |
+| pfd_timeout_end | at most 0.95 T | 0.823 | 0.834 | 0.816 |
+| pfd_spurious_pulses | 0 | 0 | 0 | 0 |
+| pfd_settled_low | at most 0.2 V | 0.000 | 0.000 | 0.000 |
+| pfd_settled_high | at least 1.6 V | 1.800 | 1.709 | 1.890 |
+| bias_phase_margin | at least 60 deg | 90.0 | 92.3 | 89.5 |
+| cp_buffer_phase_margin | at least 60 deg | 89.3 | 89.6 | 88.9 |
+
+The bias and cp_buffer benches run no transient, so they give the figures of the earlier settings (Gear integration, trtol 20) unchanged. The transient benches moved little. The largest changes are the VCO's msb_step_lsb at tt (0.95 before, 0.97 now), the doubler's missing edges at ss_cold (3 before, 2 now), the input buffer's current at ff_hot (1.26 before, 1.29 uA now) and the PFD's current at ff_hot (6.35 before, 6.29 uA now).
 
 ## VCO and bias
 
@@ -9,22 +37,23 @@ The VCO bench sweeps every trim code at vctrl = vmid, then steps vctrl by 100 mV
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | fmin_mhz (code 0) | 20.59 | 17.26 | 22.13 |
-| fmax_mhz (code 31) | 44.73 | 35.49 | 51.75 |
-| step_max_pct (share of 27.12 MHz) | 3.06 | 2.31 | 3.65 |
-| msb_step_lsb | 0.95 | 0.93 | 0.97 |
-| kv_mhz_per_v | 23.1 | 18.6 | 23.2 |
+| fmax_mhz (code 31) | 44.74 | 35.50 | 51.76 |
+| step_max_pct (share of 27.12 MHz) | 3.06 | 2.31 | 3.66 |
+| msb_step_lsb | 0.97 | 0.93 | 0.97 |
+| kv_mhz_per_v | 23.1 | 18.6 | 23.3 |
 | duty_pct | 50.9 | 51.7 | 49.2 |
 | tap_phase (periods) | 0.786 | 0.792 | 0.784 |
-| start_delay_ns | 20.8 | 20.6 | 20.7 |
+| start_delay_ns | 20.8 | 20.6 | 20.8 |
 | idd_ua (VCO, bias and the two 2.5 uA sinks) | 18.6 | 15.6 | 26.1 |
 
-The crossing ff at -10 C and 1.89 V with the passives low, where the VCO is fastest, was run with `signoff sim signoff/bpsk_demod.toml vco --corner ff_hot --at temp=-10 --samples 0` on the schematic: fmin 23.52 MHz, fmax 53.35 MHz, largest step 3.75%, msb_step_lsb 0.98, Kv 27.3 MHz/V, duty cycle 50.7% and tap_phase 0.785. The other crossings have not been run.
+The crossing ff at -10 C and 1.89 V with the passives low, where the VCO is fastest, was run before the change of settings (Gear, trtol 20) with `signoff sim signoff/bpsk_demod.toml vco --corner ff_hot --at temp=-10 --samples 0` on the schematic: fmin 23.52 MHz, fmax 53.35 MHz, largest step 3.75%, msb_step_lsb 0.98, Kv 27.3 MHz/V, duty cycle 50.7% and tap_phase 0.785. It has not been repeated, and the VCO's other crossings wait for the drawn VCO.
 
 The bias bench opens the reference loop at the OTA's feedback input for `.ac` only.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | phase_margin_deg | 90.0 | 92.3 | 89.5 |
+| dc_gain_db (loop) | 34.1 | 25.7 | 35.3 |
 | icp_ua (pump sink) | 2.45 | 2.13 | 2.84 |
 | ivco_ua (VCO reference sink) | 1.22 | 1.06 | 1.42 |
 
@@ -32,7 +61,7 @@ The bias is not self-biased (the OTA's tail is a poly resistor to vdd), so it ne
 
 ## Doubler
 
-The doubler bench drives the input buffer and the doubler from a kit XOR and buffer, first with a clean carrier and then with flips placed x after a carrier edge for x from 0 to 37 ns. The edge list for each flip position is printed in the run log.
+The doubler bench drives the input buffer and the doubler from a kit XOR and buffer, first with a clean carrier and then with flips placed x after a carrier edge for x from 0 to 37 ns. The edge list for each flip position is printed in the post log of each run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -40,33 +69,32 @@ The doubler bench drives the input buffer and the doubler from a kit XOR and buf
 | duty_pct | 47.3 | 60.2 | 36.2 |
 | delay_ns | 17.6 | 22.4 | 13.5 |
 | extra_edges | 5 | 1 | 8 |
-| missing_edges | 2 | 3 | 2 |
+| missing_edges | 2 | 2 | 2 |
 | early_edges | 3 | 4 | 2 |
-| idd_ua (doubler) | 8.31 | 7.51 | 9.05 |
-| buffer_idd_ua (input buffer) | 1.15 | 1.11 | 1.26 |
-| duty48_spacing_short_ns / long | 35.42 / 38.33 | 35.37 / 38.37 | 35.39 / 38.35 |
-| duty52_spacing_short_ns / long | 35.37 / 38.37 | 35.42 / 38.33 | 35.40 / 38.34 |
+| idd_ua (doubler) | 8.31 | 7.51 | 9.03 |
+| buffer_idd_ua (input buffer) | 1.17 | 1.10 | 1.29 |
+| duty48_spacing_short_ns / long | 35.41 / 38.34 | 35.38 / 38.37 | 35.39 / 38.36 |
+| duty52_spacing_short_ns / long | 35.39 / 38.36 | 35.41 / 38.33 | 35.41 / 38.34 |
 
-This table was made on 2026-12-23 by `signoff sim signoff/bpsk_demod.toml doubler --corner tt,ss_cold,ff_hot --samples 0` on the schematic.
-
-The delay of the RC branch moves only the falling edges of ref2x and the flip positions that give extra or early edges. At tt, a flip on a carrier edge loses one edge, flips 0.5 to 18 ns after an edge change nothing, flips 19 to 23 ns after give one extra edge, and flips 25 to 35 ns after move the next edge early by 12 to 2 ns. With a carrier of 48% or 52% duty, the spacing of ref2x rising edges alternates between 0.48 and 0.52 of a period at every corner (the duty48 and duty52 rows above: 36.87 ns less or more 1.5 ns).
+The delay of the RC branch moves only the falling edges of ref2x and the flip positions that give extra or early edges. At tt, a flip on a carrier edge loses one edge, flips 0.5 to 18 ns after an edge change nothing, flips 19 to 23 ns after give one extra edge, and flips 25 to 35 ns after move the next edge early by 12 to 2 ns. With a carrier of 48% or 52% duty, the spacing of ref2x rising edges alternates between 0.48 and 0.52 of a period at every corner (36.87 ns less or more 1.5 ns).
 
 ## Phase-frequency detector
 
-The pfd bench drives the PFD through kit buffers with the VCO leading by 1 ns and by 10 ns, with one reference edge missing, and with an extra reference edge while the VCO leads by 1.74 ns. Two more parts drive both clocks through weak inverters (about 0.6 ns edges) at the duty cycles of the doubler's and the VCO's corners (ref2x 36% and 60%, vco_out 55% and 45%) with the VCO 5% off frequency, each at fine steps, at 1 ns steps and at 1 ns steps with the trapezoidal rule.
+The pfd bench drives the PFD through kit buffers with the VCO leading by 1 ns and by 10 ns, with one reference edge missing, and with an extra reference edge while the VCO leads by 1.74 ns. Two more parts drive both clocks through weak inverters (about 0.6 ns edges) at the duty cycles of the doubler's and the VCO's corners (ref2x 36% and 60%, vco_out 55% and 45%) with the VCO 5% off frequency. Those two parts run at fine steps, at 1 ns steps with the configuration's integration, and at 1 ns steps with the trapezoidal rule at trtol 20.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | dn_1ns_ns (VCO leading by 1 ns, with the reset) | 4.36 | 5.54 | 3.65 |
-| dn_10ns_ns | 13.39 | 14.58 | 12.67 |
-| reset_pulse_ns | 3.36 | 4.53 | 2.64 |
+| dn_10ns_ns | 13.40 | 14.59 | 12.68 |
+| up_width_ns | 3.41 | 4.60 | 2.68 |
+| reset_pulse_ns | 3.36 | 4.54 | 2.64 |
 | timeout_dn_t (periods) | 0.807 | 0.812 | 0.804 |
-| timeout_end_t (periods) | 0.823 | 0.834 | 0.817 |
-| swallow_margin_ns | 2.87 | 4.57 | 1.82 |
+| timeout_end_t (periods) | 0.823 | 0.834 | 0.816 |
+| swallow_margin_ns | 2.86 | 4.56 | 1.82 |
 | spurious_pulses | 0 | 0 | 0 |
 | settled_low_max_v | 0.000 | 0.000 | 0.000 |
 | settled_high_min_v | 1.800 | 1.709 | 1.890 |
-| idd_ua | 5.89 | 5.60 | 6.35 |
+| idd_ua | 5.86 | 5.59 | 6.29 |
 
 swallow_margin_ns is how long the reset lasts past the normal reference edge that follows an extra edge. The PFD has 51 transistors.
 
@@ -79,10 +107,47 @@ The cp_buffer bench opens the buffer's loop at its feedback input for `.ac` only
 | phase_margin_deg (worst level) | 89.3 | 89.6 | 88.9 |
 | ugf_mhz (lowest) | 5.50 | 4.67 | 5.91 |
 | dc_gain_db (lowest) | 32.2 | 31.9 | 32.3 |
+| offset_mv (follower) | 6.5 | 2.1 | 12.1 |
+| idd_ua | 13.65 | 13.57 | 13.73 |
 | iup_ua at 0.9 V | 2.49 | 2.49 | 2.50 |
 | idn_ua at 0.9 V | 2.52 | 2.49 | 2.53 |
 | mismatch_pct (worst level) | 1.34 | 0.50 | 2.02 |
 
+## Mismatch
+
+Two figures depend on matching, and each was run with five fixed-seed mismatch samples at tt on its own bench:
+
+```
+signoff sim signoff/bpsk_demod.toml cp_buffer --corner tt --samples 5 --out build/blocks/cp_buffer_mismatch
+signoff sim signoff/bpsk_demod.toml doubler --corner tt --samples 5 --out build/blocks/doubler_mismatch
+```
+
+| Figure | nominal | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
+|---|---|---|---|---|---|---|
+| cp_buffer mismatch_pct | 1.34 | 4.14 | 2.93 | 3.64 | 1.89 | 4.70 |
+| cp_buffer iup_ua / idn_ua at 0.9 V | 2.49 / 2.52 | 2.42 / 2.51 | 2.52 / 2.47 | 2.51 / 2.45 | 2.47 / 2.50 | 2.56 / 2.47 |
+| doubler edge_offset_ns | 0.33 | 0.35 | 0.32 | 0.32 | 0.35 | 0.31 |
+
+Note that the bench takes the up current from one pump instance and the down current from another, each with its own bias diode. In the core the up source and the down sink mirror the same diode, whose error then cancels, so the bench's mismatch under sampling is larger than that of one pump.
+
+The rows cp_mismatch (at most 10%) and doubler_edge_offset_mismatch (at most 1 ns) hold these samples in every sign-off run. The pump's limit keeps the static phase offset, the mismatch times the PFD's reset pulse, to a quarter of the 2 ns lock criterion with the longest pulse seen (4.67 ns, at ss, 85 C and 1.71 V).
+
+Every figure in this document is from the schematic. The block benches at the crossings are in `doc/crossings.md`.
+
+## Run cost
+
+CPU time of one run (user time of `signoff sim` and its ngspice, one thread, with other jobs sharing the machine):
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vco | 134 s | 130 s | 132 s |
+| pfd | 63 s | 59 s | 63 s |
+| doubler | 30 s | 33 s | 27 s |
+| cp_buffer | 1.1 s | 1.2 s | 1.0 s |
+| bias | 0.9 s | 0.9 s | 0.9 s |
+
+The five mismatch samples with the nominal run took 4 s for cp_buffer and 171 s for the doubler.
+
 ## Data path
 
-The data path was run once on its own, from a deck outside the benches: the time from a phase flip at its input to data_out changing was 145 to 155 ns at tt, 192 to 211 ns at ss_cold and 108 to 112 ns at ff_hot, at both 330 and 660 kb/s. The decode benches cover it in the whole circuit.
+The data path was run once on its own, from a deck outside the benches, at the earlier settings: the time from a phase flip at its input to data_out changing was 145 to 155 ns at tt, 192 to 211 ns at ss_cold and 108 to 112 ns at ff_hot, at both 330 and 660 kb/s. The decode benches cover it in the whole circuit.

@@ -1,0 +1,112 @@
+# Crossings of the block benches
+
+CI judges every row at tt, ss_cold and ff_hot, where process, supply, temperature and passives move together. The crossings below split them apart, and you run them once, outside CI, with
+
+```
+make crossings-blocks
+```
+
+which joins `signoff/bpsk_demod.toml` and the extra corners of `benches/crossing_corners.toml` into `build/crossings.toml`, checks it with `signoff validate`, and then runs
+
+```
+signoff sim build/crossings.toml doubler pfd cp_buffer bias --corner ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high --samples 0 -j 2 --out build/crossings
+```
+
+The configuration is kept out of `signoff/` because CI runs every configuration there whole. Every figure below comes from that one command, on the schematic, at ngspice's default integration (trapezoidal rule, trtol 7), with the circuits and benches of commit f8a5866. It took 518 s of CPU and 293 s of wall time on two cores. The target exits with an error while any row is missed.
+
+## Corners
+
+A process keeps the passives of its CI corner (ss with resistors and capacitors high, ff with them low) unless the crossing is about the passives. The two crossings of the passives keep the supply and temperature of their CI corner.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot | ss | 1.71 V | 85 C | high |
+| ff_cold | ff | 1.89 V | -10 C | low |
+| ff_hot_low_supply | ff | 1.71 V | 85 C | low |
+| ss_cold_passives_low | ss | 1.71 V | -10 C | low |
+| ff_hot_passives_high | ff | 1.89 V | 85 C | high |
+
+The VCO, cal, lock and decode benches are not run here. They run at the crossings on the drawn VCO (design review R20).
+
+## Rows
+
+| Row | Limit | ss_hot | ff_cold | ff_hot_low_supply | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| doubler_edge_offset | at most 1 ns | 0.43 | 0.26 | 0.29 | 0.49 | 0.24 |
+| pfd_reset_pulse | at least 2.2 ns | 4.67 | 2.52 | 3.20 | 4.54 | 2.64 |
+| pfd_timeout_width | at most 0.85 T | 0.809 | 0.805 | 0.805 | 0.812 | 0.804 |
+| pfd_timeout_end | at most 0.95 T | 0.832 | 0.817 | 0.819 | 0.834 | 0.816 |
+| pfd_spurious_pulses | 0 | **2** | **4** | **3** | 0 | 0 |
+| pfd_settled_low | at most 0.2 V | 0.003 | 0.000 | 0.104 | 0.000 | 0.000 |
+| pfd_settled_high | at least 1.6 V | 1.702 | 1.890 | 1.710 | 1.709 | 1.890 |
+| bias_phase_margin | at least 60 deg | 90.6 | 89.5 | 90.2 | 108.9 | 89.7 |
+| cp_buffer_phase_margin | at least 60 deg | 89.5 | 89.0 | 88.9 | 89.2 | 89.4 |
+
+pfd_spurious_pulses is missed at three crossings. Every other row is met at every crossing.
+
+## Spurious PFD pulses
+
+All nine spurious pulses, and the 0.104 V low level at ff_hot_low_supply, come from the last part of the pfd bench, which repeats the slow-edge parts at 1 ns steps with the trapezoidal rule at trtol 20. The same parts at fine steps and at 1 ns steps with the default integration give no spurious pulse at any crossing.
+
+| Crossing | Part | Spurious rise of UP and DN | Width |
+|---|---|---|---|
+| ss_hot | ref2x 36%, VCO 5% slow | 138.7 ns | 3.4 ns |
+| ff_cold | ref2x 60%, VCO 5% fast | 137.2 ns | 1.0 ns |
+| ff_cold | ref2x 36%, VCO 5% slow | 364.8 ns | 1.3 ns |
+| ff_hot_low_supply | ref2x 60%, VCO 5% fast | 138.1 ns | 0.6 ns |
+| ff_hot_low_supply | ref2x 36%, VCO 5% slow | 210.3 ns (UP only) | 37.6 ns |
+
+The ff_cold deck was rerun by hand (trapezoidal part only, in a copy under /tmp, with the PFD's inner nodes saved). In both pulses the reset was solved in steps of 0.5 to 1.3 ns, longer than the delays of the reset path itself. Over those steps the whole reset loop (the flip-flop outputs, both, late_b and rst) swung from one extreme to the other at every step, the point-to-point ringing of the trapezoidal rule, with late_b between -0.6 and 2.2 V and rst between 0 and 1.9 V, while both clocks were still high. UP and DN were cleared, rose again for one step and were cleared again, and the post script counts that rise as a pulse with no clock edge. In the first pulse the arm nodes, which float while the clock is high, were left at 1.2 V until the reference clock fell 14 ns later.
+
+The pulses are most likely the simulator's ringing at trtol 20, a setting that no other run of the project uses any more (the whole-circuit decks run at trtol 7), and not a fault of the circuit. Note, though, that the bench keeps this part to show that ringing of this kind cannot upset the PFD, and at these crossings it does. The circuit and the bench have not been changed. Whether the part stays at trtol 20 is for the owners of the PFD and its bench to decide.
+
+## Figures
+
+### Doubler
+
+| Figure | ss_hot | ff_cold | ff_hot_low_supply | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|
+| edge_offset_ns | 0.43 | 0.26 | 0.29 | 0.49 | 0.24 |
+| duty_pct | 56.8 | 37.5 | 38.7 | 41.0 | 51.4 |
+| delay_ns | 21.2 | 13.9 | 14.4 | 15.4 | 19.1 |
+| extra_edges | 2 | 7 | 8 | 7 | 5 |
+| missing_edges | 2 | 2 | 2 | 3 | 2 |
+| early_edges | 5 | 3 | 2 | 3 | 3 |
+| idd_ua | 7.59 | 8.83 | 7.72 | 7.09 | 9.86 |
+| duty48_spacing_short_ns / long | 35.36 / 38.38 | 35.40 / 38.35 | 35.39 / 38.36 | 35.37 / 38.38 | 35.39 / 38.36 |
+| duty52_spacing_short_ns / long | 35.43 / 38.32 | 35.40 / 38.35 | 35.41 / 38.34 | 35.43 / 38.32 | 35.41 / 38.34 |
+
+### PFD
+
+| Figure | ss_hot | ff_cold | ff_hot_low_supply | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|
+| dn_1ns_ns | 5.68 | 3.52 | 4.21 | 5.54 | 3.65 |
+| dn_10ns_ns | 14.73 | 12.55 | 13.24 | 14.59 | 12.68 |
+| reset_pulse_ns | 4.67 | 2.52 | 3.20 | 4.54 | 2.64 |
+| swallow_margin_ns | 4.71 | 1.65 | 2.59 | 4.56 | 1.82 |
+| idd_ua | 5.53 | 6.15 | 5.56 | 5.59 | 6.29 |
+
+The PFD holds no passive, so its figures at ss_cold_passives_low and ff_hot_passives_high equal those at ss_cold and ff_hot. The shortest reset pulse and the least swallow margin are at ff_cold.
+
+### Charge-pump buffer
+
+| Figure | ss_hot | ff_cold | ff_hot_low_supply | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|
+| ugf_mhz (lowest) | 4.36 | 6.78 | 5.87 | 5.93 | 4.66 |
+| dc_gain_db (lowest) | 32.0 | 32.1 | 31.9 | 31.9 | 32.3 |
+| mismatch_pct (worst level) | 0.91 | 1.91 | 1.60 | 0.50 | 2.02 |
+
+### Bias
+
+| Figure | ss_hot | ff_cold | ff_hot_low_supply | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|
+| dc_gain_db (loop) | 32.2 | 35.1 | 33.2 | 9.7 | 35.7 |
+| icp_ua (pump sink) | 2.04 | 2.97 | 2.55 | 2.83 | 2.13 |
+| ivco_ua (VCO reference sink) | 1.02 | 1.49 | 1.28 | 1.41 | 1.06 |
+
+The bias loop keeps its margin everywhere, but at ss_cold_passives_low its gain falls to 9.7 dB (25.7 dB at ss_cold), so the reference there is held less exactly. The currents follow the poly resistor, from 2.04 to 2.97 uA in the pump sink. No row covers the loop gain or the currents.
+
+## Not run
+
+- The vco, cal, lock and decode benches at the crossings, and the cal deck's mismatch samples at ff_hot and at the fast cold crossing (R16), wait for the drawn VCO.
+- Decode at 48% and 52% carrier duty at tt and ss_cold (R14) is not part of this target.
