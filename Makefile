@@ -32,7 +32,7 @@ clean-logic:
 
 # Run the whole circuit decoding the pattern at one corner
 MAIN := build/signoff/main_$(CORNER)
-main: setup logic
+main: setup logic layout
 	@echo "Simulating the whole circuit at $(CORNER) from power-up: 4 us of reset, calibration,"
 	@echo "lock, and six bits at 330 kb/s after a 30 us preamble, 48 us in all. This takes"
 	@echo "about 12 minutes on one core and prints nothing until it ends."
@@ -40,7 +40,7 @@ main: setup logic
 	@grep -h "bits" $(MAIN)/spec/decode/$(CORNER)/post.log
 
 # Run one bench at one corner, for example make bench BENCH=vco CORNER=ff_hot
-bench: setup logic
+bench: setup logic layout
 	signoff sim signoff/bpsk_demod.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/signoff/$(BENCH)_$(CORNER)
 
 # Run the measurement tests, then every sign-off configuration whole
@@ -49,7 +49,7 @@ test: unit signoff
 unit: setup
 	python3 -m unittest discover -s tests -v
 
-signoff: setup logic
+signoff: setup logic layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -60,14 +60,22 @@ clean:
 
 # Compare the whole-circuit settings with a tight run, outside CI
 # Four runs in parallel: decode at ff_hot with 52% duty and lock at tt, each at the
-# settings in use and at tolerance 1, reltol 1e-4 and 50 ps steps (about 3 hours).
+# settings in use and at tolerance 1, reltol 1e-4 and 50 ps steps. The tight runs take
+# about 80 minutes each, past the benches' own time-outs, so the configuration is
+# copied with three times the patience.
 TIGHT := build/tight
-tight: setup logic
-	@echo "decode at ff_hot with 52% duty and lock at tt, in use and tight; about 3 hours"
-	signoff sim signoff/bpsk_demod.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --out $(TIGHT)/decode > $(TIGHT)_decode.log 2>&1 & \
-	signoff sim signoff/bpsk_demod.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at tight=1 --out $(TIGHT)/decode_tight > $(TIGHT)_decode_tight.log 2>&1 & \
-	signoff sim signoff/bpsk_demod.toml lock --corner tt --samples 0 --out $(TIGHT)/lock > $(TIGHT)_lock.log 2>&1 & \
-	signoff sim signoff/bpsk_demod.toml lock --corner tt --samples 0 --at tight=1 --out $(TIGHT)/lock_tight > $(TIGHT)_lock_tight.log 2>&1 & \
+build/tight.toml: signoff/bpsk_demod.toml
+	mkdir -p $(dir $@)
+	{ echo "patience = 3"; cat $<; } > $@.new
+	signoff validate $@.new
+	mv $@.new $@
+
+tight: setup logic layout build/tight.toml
+	@echo "decode at ff_hot with 52% duty and lock at tt, in use and tight; about 80 minutes"
+	signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --out $(TIGHT)/decode > $(TIGHT)_decode.log 2>&1 & \
+	signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at tight=1 --out $(TIGHT)/decode_tight > $(TIGHT)_decode_tight.log 2>&1 & \
+	signoff sim build/tight.toml lock --corner tt --samples 0 --out $(TIGHT)/lock > $(TIGHT)_lock.log 2>&1 & \
+	signoff sim build/tight.toml lock --corner tt --samples 0 --at tight=1 --out $(TIGHT)/lock_tight > $(TIGHT)_lock_tight.log 2>&1 & \
 	wait
 	@tail -n 4 $(TIGHT)_*.log
 
@@ -77,7 +85,7 @@ tight: setup logic
 CROSSINGS := ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
 CROSSINGS_OUT := build/crossings
 
-.PHONY: crossings-blocks
+.PHONY: crossings-blocks crossings
 
 build/crossings.toml: signoff/bpsk_demod.toml benches/crossing_corners.toml
 	mkdir -p $(dir $@)
@@ -88,3 +96,28 @@ build/crossings.toml: signoff/bpsk_demod.toml benches/crossing_corners.toml
 crossings-blocks: setup build/crossings.toml
 	@echo "doubler, pfd, cp_buffer and bias at $(CROSSINGS), two cores, about 5 minutes"
 	signoff sim build/crossings.toml doubler pfd cp_buffer bias --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSSINGS_OUT)
+
+# Draw the VCO, and render its picture for the documents
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-png
+
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.py circuits/vco.sp
+	$(LAYOUT_PYTHON) layout/vco.py
+
+layout-png: layout/vco.py circuits/vco.sp
+	$(LAYOUT_PYTHON) layout/vco.py --png doc/vco_layout.png
+
+# Run the VCO, the calibration and the duty range at the crossings once, outside CI
+# They simulate the drawn VCO through its layout key. Each command runs even when one
+# before it misses a row, and the target fails at the end if any did.
+crossings: setup logic layout build/crossings.toml
+	@echo "block benches, vco and cal at $(CROSSINGS), decode at 48% and 52% duty at tt and"
+	@echo "ss_cold, five mismatch samples of cal at ff_hot and ff_cold; about 3 CPU hours on 7 cores"
+	status=0; \
+	signoff sim build/crossings.toml doubler pfd cp_buffer bias vco cal --corner $(CROSSINGS) --samples 0 -j 7 --out $(CROSSINGS_OUT)/benches || status=1; \
+	signoff sim build/crossings.toml decode_duty --corner tt,ss_cold --at carrier_duty=0.48,0.52 --samples 0 -j 4 --out $(CROSSINGS_OUT)/duty || status=1; \
+	signoff sim build/crossings.toml cal --corner ff_hot,ff_cold --samples 5 -j 7 --out $(CROSSINGS_OUT)/mismatch || status=1; \
+	exit $$status

@@ -10,7 +10,8 @@ from waveform import MeasureError, average, crossings, emit, main, read_wrdata  
 
 TARGET_HZ = 27.12e6
 TAP_CENTRE = 0.775
-SETTLE_S = 150e-9
+SWEEP_SETTLE_S = 300e-9
+TUNE_SETTLE_S = 150e-9
 BITS = ("v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)")
 VECTORS = ("v(vco_out)", "v(tap)", "v(vco_en)", "v(vctrl)", "v(vmid)", "i(vdd)") + BITS
 
@@ -80,7 +81,7 @@ def segments(time, code, start):
     bounds = np.concatenate(([0], change, [len(code)]))
     result = []
     for first, last in zip(bounds[:-1], bounds[1:]):
-        begin = max(time[first], start) + SETTLE_S
+        begin = max(time[first], start) + SWEEP_SETTLE_S
         result.append((int(code[first]), begin, float(time[last - 1])))
     return result
 
@@ -145,7 +146,7 @@ def measure_tune(waves):
         first, last = longest_run(inside & (time > start))
         if last - first < 2:
             raise MeasureError(f"no {name} step of vctrl")
-        windows[name] = (max(time[first], start) + SETTLE_S, float(time[last]), float(np.mean(offset[first:last + 1])))
+        windows[name] = (max(time[first], start) + TUNE_SETTLE_S, float(time[last]), float(np.mean(offset[first:last + 1])))
     rates = {name: frequency(waves, half, begin, stop) for name, (begin, stop, _) in windows.items()}
     swing = windows["up"][2] - windows["down"][2]
     if swing < 0.1:

@@ -2,12 +2,14 @@
 
 .subckt vco vctrl vmid trim4 trim3 trim2 trim1 trim0 vco_en ib_vco vco_out tap vdd vss
 
-* Reference diode
+* Reference diode, 10 fingers
 * The diode, tail and base are single devices with fingers as wide as the trim unit. The kit
 * bins its models by finger width, and a plain 8.5 um device would carry about 3.6 times less
 * current per micron than the unit. Its corner shift of the threshold still follows the total
 * width, which leaves the units about 5% weak at ss and 5% strong at ff against these devices.
-XMD ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=4 nf=17 ad=2.465 as=2.465 pd=17.58 ps=17.58
+* Ten fingers, not 17, make up for the drawn ring's wiring and junctions, which slow it by
+* about 40% against these estimates.
+XMD ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Pair tail, 12 fingers for Kv near 20 MHz/V
 XMT tail ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=12 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -4,7 +4,9 @@ Design review
 The plan of the demodulator was reviewed before any circuit was designed, and again by a
 second reading of the plan and the specification. Each finding below gives the failing case
 that was shown, its severity, the fix that the design carries, and the test or run that
-covers it. Findings R1 to R11 come from the first review, D1 and D2 from the second.
+covers it. Findings R1 to R11 come from the first review, D1 and D2 from the second,
+R12 to R16 from the review of the first cut, and R17 to R21 from the review of the plan for
+the remaining work.
 A run named here is a sign-off bench (``signoff sim signoff/bpsk_demod.toml BENCH``) unless
 it says otherwise, and its figures are in the README.
 
@@ -112,10 +114,10 @@ it says otherwise, and its figures are in the README.
      - carrier_in is specified for a duty cycle of 48 to 52%. The PFD reset pulse is at
        least 2.2 ns at ff_hot.
      - doubler bench (duty48 and duty52 edge spacings), pfd bench (reset_pulse_ns), and
-       the row decode_errors_duty: decode at 48% and 52% duty at ff_hot. The case held
-       there (4 and 1 errors, sign-off run of 408eb35, schematic), but the loop did not slip: the divider held its state for
-       a cycle. Two attempts did not remove it; the row is listed as unmet in
-       signoff/pending. Decode at those duties at tt and ss_cold has not been run.
+       the row decode_errors_duty: decode at 48% and 52% duty at ff_hot, met with 0 errors
+       at both. The errors that the first cut counted there came from the simulator's
+       tolerance (R12), not from a slip. Decode at those duties at tt and ss_cold runs in
+       ``make crossings`` (R14).
    * - D2
      - The supply figure leaves out the search logic, which runs in Icarus and draws
        nothing from vdd, so a chip at 155 uA can report 145 uA.
@@ -123,3 +125,73 @@ it says otherwise, and its figures are in the README.
      - The logic's calibration current is to be taken from a power analysis of the routed
        netlist at the search's activity and added to the calibration average.
      - Pending with the flow, listed in signoff/pending.
+   * - R12
+     - At trtol 20 for every device, a 0.18 ns time step spans vco_out's rising edge and
+       the divider's clock skew, and the divider skips toggles at ff_hot with the carrier
+       at 52% duty while the loop stays locked. Any figure made at trtol 20 can be wrong.
+     - serious
+     - Every whole-circuit deck runs at ngspice's default tolerance of 7, XSPICE included,
+       with the step held to 0.2 ns. KLU and device bypass stay only because a tight run
+       (tolerance 1, reltol 1e-4, 50 ps steps) gave the same figures.
+     - Row decode_errors_duty at ff_hot (0 errors at 48% and 52%). ``make tight`` and its
+       record in the README. Design-failure note on the divider's false skip.
+   * - R13
+     - The sign-off run took 4.3 CPU hours, which a machine of 2 cores cannot finish in
+       CI's 120 minutes.
+     - serious
+     - The run is held to 200 CPU minutes. The whole-circuit decks use the trapezoidal rule
+       at trtol 7 with KLU and bypass, and the decode preamble is 30 us, which leaves the
+       circuit less time and is stated with every decode figure.
+     - The README's simulation-cost table and the CPU total of the CI run.
+   * - R14
+     - The carrier duty range of 48% to 52% is judged at ff_hot only.
+     - moderate
+     - Decode at 48% and 52% duty at tt and ss_cold runs once in ``make crossings``.
+     - ``doc/crossings.md``.
+   * - R15
+     - ``make main`` printed nothing for 22 minutes and never showed the decoded bits.
+     - moderate
+     - The main command says what it simulates and how long it takes before it starts, and
+       ends with the sent and decoded bits.
+     - The README's description of ``make main``.
+   * - R16
+     - The trim step is largest at ff, -10 C and 1.89 V, where no mismatch sample ran.
+     - moderate
+     - ``make crossings`` runs the cal bench's five mismatch samples at ff_hot and at ff,
+       -10 C, 1.89 V on the extracted VCO.
+     - ``doc/crossings.md``; vco_trim_step on the extracted VCO.
+   * - R17
+     - The CPU budget closed only with a lever not yet compared against a tight run.
+     - serious
+     - A table of CPU minutes for each bench and corner at the settings in use, from which
+       the budget is summed. Only settings that the tight comparison accepted are counted.
+     - The README's table and the CI run's CPU total.
+   * - R18
+     - The transistors lock at tt in exactly the 32 cycles that the lock definition needs,
+       so the model's lock time jumps once the frequency left at the close passes about
+       0.5%, and a 20% goal can be missed by table error alone.
+     - serious
+     - The model's VCO table is to come from a block run with the core's own loads,
+       resolved to 0.05%, and both the model and the lock bench are to print the frequency
+       error at the close and the first cycle's phase error.
+     - Pending with the model (listed in signoff/pending).
+   * - R19
+     - A data-path fault that makes the low-pass faster cannot be caught, because a faster
+       path still decodes.
+     - serious
+     - The planted data-path slip is to slow the path past half a bit even at ff_hot.
+     - Pending with the model (listed in signoff/pending).
+   * - R20
+     - The crossings of the VCO and the calibration could be closed on the schematic VCO,
+       whose capacitance moves every code.
+     - moderate
+     - The vco and cal crossings and R16's mismatch samples run after the VCO is drawn, on
+       the extracted netlist.
+     - ``doc/crossings.md``, made on the extracted VCO.
+   * - R21
+     - Leaving out one of two contacts changes no net, so LVS still matches and a planted
+       layout fault is never caught.
+     - moderate
+     - The planted layout slip removes the only via between one trim unit and its bit
+       switch.
+     - The fault of ``signoff/vco.toml``, caught by LVS.

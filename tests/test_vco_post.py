@@ -16,7 +16,7 @@ from waveform import MeasureError  # noqa: E402
 
 VDD = 1.8
 STEP = 20e-12
-SEGMENT = 350e-9
+SEGMENT = 600e-9
 
 
 def square(phase, offset=0.0):

@@ -19,4 +19,4 @@ That both moved the error count without removing it fits a numerical cause that 
 
 ## Fix
 
-Every whole-circuit deck now runs at ngspice's default tolerance of 7 for every device, XSPICE included, with the step held to 0.2 ns (the run block in `benches/harness.inc`). The decode deck at ff_hot then decodes 1 1 1 0 0 1 with no error at 52% duty (`signoff sim signoff/bpsk_demod.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52`, schematic). Any setting kept for speed is compared with a run at tolerance 1 first; that comparison is in the README under simulation cost.
+Every whole-circuit deck now runs at ngspice's default tolerance of 7 for every device, XSPICE included, with the step held to 0.2 ns (the run block in `benches/harness.inc`). The decode deck at ff_hot then decodes 1 1 1 0 0 1 with no error at 52% duty (`signoff sim signoff/bpsk_demod.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52`, schematic) and at 48% duty (`signoff sim signoff/bpsk_demod.toml decode_duty --corner ff_hot --samples 0 --at carrier_duty=0.48`, schematic). Any setting kept for speed is compared with a run at tolerance 1 first; that comparison is in the README under simulation cost.
