@@ -8,7 +8,7 @@ VENV := build/venv
 # Post scripts run as python3, so the private environment goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup logic clean-logic main bench test unit signoff clean tight
+.PHONY: all setup logic clean-logic main bench test unit signoff clean tight crossings
 
 all: logic
 
@@ -34,8 +34,8 @@ clean-logic:
 MAIN := build/signoff/main_$(CORNER)
 main: setup logic layout
 	@echo "Simulating the whole circuit at $(CORNER) from power-up: 4 us of reset, calibration,"
-	@echo "lock, and six bits at 330 kb/s after a 30 us preamble, 48 us in all. This takes"
-	@echo "about 12 minutes on one core and prints nothing until it ends."
+	@echo "lock, and six bits at 330 kb/s after a 40 us preamble, 58 us in all. This takes"
+	@echo "about 20 minutes on one core and prints nothing until it ends."
 	signoff sim signoff/bpsk_demod.toml decode --corner $(CORNER) --samples 0 --out $(MAIN)
 	@grep -h "bits" $(MAIN)/spec/decode/$(CORNER)/post.log
 
@@ -79,23 +79,17 @@ tight: setup logic layout build/tight.toml
 	wait
 	@tail -n 4 $(TIGHT)_*.log
 
-# Run the block benches at the crossings once, outside CI
+# Crossings of the corners, outside CI
 # The crossings are extra corners in a configuration built under build/, because CI runs
-# every configuration in signoff/ whole. The VCO's crossings wait for the drawn VCO.
+# every configuration in signoff/ whole.
 CROSSINGS := ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
 CROSSINGS_OUT := build/crossings
-
-.PHONY: crossings-blocks crossings
 
 build/crossings.toml: signoff/bpsk_demod.toml benches/crossing_corners.toml
 	mkdir -p $(dir $@)
 	cat $^ > $@.new
 	signoff validate $@.new
 	mv $@.new $@
-
-crossings-blocks: setup build/crossings.toml
-	@echo "doubler, pfd, cp_buffer and bias at $(CROSSINGS), two cores, about 5 minutes"
-	signoff sim build/crossings.toml doubler pfd cp_buffer bias --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSSINGS_OUT)
 
 # Draw the VCO, and render its picture for the documents
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -110,12 +104,12 @@ build/layout/vco.gds: layout/vco.py circuits/vco.sp
 layout-png: layout/vco.py circuits/vco.sp
 	$(LAYOUT_PYTHON) layout/vco.py --png doc/vco_layout.png
 
-# Run the VCO, the calibration and the duty range at the crossings once, outside CI
-# They simulate the drawn VCO through its layout key. Each command runs even when one
+# Run the block benches, the calibration and the duty range at the crossings
+# The VCO is simulated drawn, through its layout key. Each command runs even when one
 # before it misses a row, and the target fails at the end if any did.
 crossings: setup logic layout build/crossings.toml
-	@echo "block benches, vco and cal at $(CROSSINGS), decode at 48% and 52% duty at tt and"
-	@echo "ss_cold, five mismatch samples of cal at ff_hot and ff_cold; about 3 CPU hours on 7 cores"
+	@echo "block benches and cal at $(CROSSINGS), decode at 48% and 52% duty at tt and ss_cold,"
+	@echo "five mismatch samples of cal at ff_hot and ff_cold; about 3 CPU hours, 7 runs at a time"
 	status=0; \
 	signoff sim build/crossings.toml doubler pfd cp_buffer bias vco cal --corner $(CROSSINGS) --samples 0 -j 7 --out $(CROSSINGS_OUT)/benches || status=1; \
 	signoff sim build/crossings.toml decode_duty --corner tt,ss_cold --at carrier_duty=0.48,0.52 --samples 0 -j 4 --out $(CROSSINGS_OUT)/duty || status=1; \

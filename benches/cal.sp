@@ -3,7 +3,7 @@ BPSK demodulator calibration from power-up, freerun high
 .param reset_width = 4u
 .param carrier_duty = 0.5
 .param freerun = 1
-.param stop_time = 21.5u
+.param stop_time = 21u
 Vdata data 0 0
 .include $ROOT/circuits/core.sp
 .include $ROOT/benches/harness.inc

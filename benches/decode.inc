@@ -3,7 +3,7 @@
 .param reset_width = 4u
 .param carrier_duty = 0.5
 .param freerun = 0
-.param data_start = 30u
+.param data_start = 40u
 .param stop_time = {data_start + 6/rate}
 .include $ROOT/circuits/core.sp
 .include $ROOT/benches/harness.inc

@@ -3,7 +3,7 @@ BPSK demodulator lock from power-up
 .param reset_width = 4u
 .param carrier_duty = 0.5
 .param freerun = 0
-.param stop_time = 36u
+.param stop_time = 32u
 Vdata data 0 0
 .include $ROOT/circuits/core.sp
 .include $ROOT/benches/harness.inc

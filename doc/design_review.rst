@@ -140,8 +140,9 @@ it says otherwise, and its figures are in the README.
        CI's 120 minutes.
      - serious
      - The run is held to 200 CPU minutes. The whole-circuit decks use the trapezoidal rule
-       at trtol 7 with KLU and bypass, and the decode preamble is 30 us, which leaves the
-       circuit less time and is stated with every decode figure.
+       at trtol 7 with KLU and bypass. A decode preamble of 30 us was tried and withdrawn,
+       because the drawn VCO's slower lock at ff_hot left too little margin (design-failure
+       note on the short preamble).
      - The README's simulation-cost table and the CPU total of the CI run.
    * - R14
      - The carrier duty range of 48% to 52% is judged at ff_hot only.

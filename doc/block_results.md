@@ -28,25 +28,25 @@ Every block row of `signoff/bpsk_demod.toml` and its included limits is met at t
 | bias_phase_margin | at least 60 deg | 90.0 | 92.3 | 89.5 |
 | cp_buffer_phase_margin | at least 60 deg | 89.3 | 89.6 | 88.9 |
 
-The bias and cp_buffer benches run no transient, so they give the figures of the earlier settings (Gear integration, trtol 20) unchanged. The transient benches moved little. The largest changes are the VCO's msb_step_lsb at tt (0.95 before, 0.97 now), the doubler's missing edges at ss_cold (3 before, 2 now), the input buffer's current at ff_hot (1.26 before, 1.29 uA now) and the PFD's current at ff_hot (6.35 before, 6.29 uA now).
+The bias and cp_buffer benches run no transient, so they give the figures of the earlier settings (Gear integration, trtol 20) unchanged. The transient benches moved little. The largest changes were the VCO's msb_step_lsb at tt (0.95 before, 0.97 after, schematic VCO), the doubler's missing edges at ss_cold (3 before, 2 now), the input buffer's current at ff_hot (1.26 before, 1.29 uA now) and the PFD's current at ff_hot (6.35 before, 6.29 uA now).
 
 ## VCO and bias
 
-The VCO bench sweeps every trim code at vctrl = vmid, then steps vctrl by 100 mV either side at the code nearest 27.12 MHz. 27.12 MHz needs fmin at or below 25.83 MHz and fmax at or above 28.48 MHz to leave 5% at both ends. tap_phase is the worst over all 32 codes.
+The VCO is drawn, so the VCO bench simulates its extracted netlist (capacitance only) with the bias block as a schematic. The bench sweeps every trim code at vctrl = vmid, 600 ns a code with 300 ns to settle, then steps vctrl by 100 mV either side at the code nearest 27.12 MHz. 27.12 MHz needs fmin at or below 25.83 MHz and fmax at or above 28.48 MHz to leave 5% at both ends. tap_phase is the worst over all 32 codes. The table below was made by `signoff sim build/crossings.toml vco --corner tt,ss_cold,ff_hot,ff_cold --samples 0 -j 4` on commit 2a943cc, extracted VCO, and ff_cold is the crossing at ff, -10 C and 1.89 V with the passives low, where the VCO is fastest.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| fmin_mhz (code 0) | 20.59 | 17.26 | 22.13 |
-| fmax_mhz (code 31) | 44.74 | 35.50 | 51.76 |
-| step_max_pct (share of 27.12 MHz) | 3.06 | 2.31 | 3.66 |
-| msb_step_lsb | 0.97 | 0.93 | 0.97 |
-| kv_mhz_per_v | 23.1 | 18.6 | 23.3 |
-| duty_pct | 50.9 | 51.7 | 49.2 |
-| tap_phase (periods) | 0.786 | 0.792 | 0.784 |
-| start_delay_ns | 20.8 | 20.6 | 20.8 |
-| idd_ua (VCO, bias and the two 2.5 uA sinks) | 18.6 | 15.6 | 26.1 |
+| Figure | tt | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|
+| fmin_mhz (code 0) | 19.78 | 15.43 | 22.90 | 23.09 |
+| fmax_mhz (code 31) | 41.50 | 32.89 | 49.62 | 49.22 |
+| step_max_pct (share of 27.12 MHz) | 2.81 | 2.20 | 3.43 | 3.34 |
+| msb_step_lsb | 0.98 | 0.98 | 0.99 | 1.00 |
+| kv_mhz_per_v | 17.2 | 10.5 | 18.7 | 21.2 |
+| duty_pct | 47.9 | 48.9 | 45.9 | 47.5 |
+| tap_phase (periods) | 0.764 | 0.770 | 0.760 | 0.761 |
+| start_delay_ns | 20.6 | 20.3 | 20.7 | 21.1 |
+| idd_ua (VCO, bias and the two 2.5 uA sinks) | 24.2 | 21.1 | 32.6 | 28.4 |
 
-The crossing ff at -10 C and 1.89 V with the passives low, where the VCO is fastest, was run before the change of settings (Gear, trtol 20) with `signoff sim signoff/bpsk_demod.toml vco --corner ff_hot --at temp=-10 --samples 0` on the schematic: fmin 23.52 MHz, fmax 53.35 MHz, largest step 3.75%, msb_step_lsb 0.98, Kv 27.3 MHz/V, duty cycle 50.7% and tap_phase 0.785. It has not been repeated, and the VCO's other crossings wait for the drawn VCO.
+On the schematic, before the drawn wiring was known, the same bench gave 20.6 to 44.7 MHz at tt with a diode of 17 fingers. The design-failure note on the drawn VCO gives the change to 10 fingers.
 
 The bias bench opens the reference loop at the OTA's feedback input for `.ac` only.
 
