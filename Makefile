@@ -35,7 +35,7 @@ MAIN := build/signoff/main_$(CORNER)
 main: setup logic layout
 	@echo "Simulating the whole circuit at $(CORNER) from power-up: 4 us of reset, calibration,"
 	@echo "lock, and six bits at 330 kb/s after a 40 us preamble, 58 us in all. This takes"
-	@echo "about 20 minutes on one core and prints nothing until it ends."
+	@echo "about 30 minutes on one core and prints nothing until it ends."
 	signoff sim signoff/bpsk_demod.toml decode --corner $(CORNER) --samples 0 --out $(MAIN)
 	@grep -h "bits" $(MAIN)/spec/decode/$(CORNER)/post.log
 

@@ -67,10 +67,8 @@ it says otherwise, and its figures are in the README.
        benches save only what they measure, the PFD and the VCO were redrawn with half their
        transistors, and the integration settings were chosen against runs at tighter
        settings.
-     - The CPU figure in the README (about 23 s per simulated microsecond, so the decode
-       benches take 21 to 23 minutes, above the 15 minutes planned). The settings were compared
-       with tighter runs on latch behaviour over 12 us and on the calibration at tt
-       (same code, +0.13% against +0.07%), not on lock or decode.
+     - The README's simulation-cost section, with the CPU time of every bench and corner
+       and the comparison of the settings with tight runs on lock and decode (R12, R13).
    * - R7
      - freerun cannot reopen the loop once the logic has stopped its clocks.
      - moderate
@@ -130,17 +128,18 @@ it says otherwise, and its figures are in the README.
        the divider's clock skew, and the divider skips toggles at ff_hot with the carrier
        at 52% duty while the loop stays locked. Any figure made at trtol 20 can be wrong.
      - serious
-     - Every whole-circuit deck runs at ngspice's default tolerance of 7, XSPICE included,
-       with the step held to 0.2 ns. KLU and device bypass stay only because a tight run
-       (tolerance 1, reltol 1e-4, 50 ps steps) gave the same figures.
-     - Row decode_errors_duty at ff_hot (0 errors at 48% and 52%). ``make tight`` and its
-       record in the README. Design-failure note on the divider's false skip.
+     - Every whole-circuit deck runs at ngspice's defaults (trapezoidal rule, trtol 7 for
+       every device, XSPICE included), with the step held to 0.2 ns and the KLU solver.
+       Device bypass was taken out, because against a tight run (tolerance 1, reltol 1e-4,
+       50 ps steps) it moved the VCO's phase by 0.6 ns in the first 40 cycles of lock.
+     - Row decode_errors_duty at ff_hot (0 errors at 48% and 52%). ``make tight`` and the
+       comparison in the README. Design-failure note on the divider's false skip.
    * - R13
      - The sign-off run took 4.3 CPU hours, which a machine of 2 cores cannot finish in
        CI's 120 minutes.
      - serious
      - The run is held to 200 CPU minutes. The whole-circuit decks use the trapezoidal rule
-       at trtol 7 with KLU and bypass. A decode preamble of 30 us was tried and withdrawn,
+       at trtol 7 with KLU. A decode preamble of 30 us was tried and withdrawn,
        because the drawn VCO's slower lock at ff_hot left too little margin (design-failure
        note on the short preamble).
      - The README's simulation-cost table and the CPU total of the CI run.

@@ -41,20 +41,22 @@ Every figure above comes from the schematic (transistors with junction areas and
 
 ## Getting started
 
-The project needs these tools on the machine, where they are called by name: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy, GNU make, and `signoff`, the sign-off command. The kit is SKY130 (sky130A) under `$PDK_ROOT`.
+The project needs these tools on the machine, where they are called by name: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen for the layout checks, GNU make, and `signoff`, the sign-off command. The kit is SKY130 (sky130A) under `$PDK_ROOT`.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make main` | compiles the search logic and runs the whole circuit decoding the 6-bit pattern at the typical corner |
+| `make main` | compiles the search logic, draws the VCO and runs the whole circuit decoding the 6-bit pattern at the typical corner, then prints the sent and decoded bits |
 | `make test` | runs the measurement tests, then `signoff run` whole on every configuration in `signoff/` |
 
-Both install NumPy into a private environment under `build/venv` first. `make bench BENCH=vco CORNER=ff_hot` runs one bench at one corner. CI runs `.ci/run`, which installs make if it is missing, checks the tools and then calls `make test`.
+Both install NumPy into a private environment under `build/venv` first. `make main` says what it simulates before it starts and takes about 30 minutes on one core. `make bench BENCH=vco CORNER=ff_hot` runs one bench at one corner. CI runs `.ci/run`, which installs make if it is missing, checks the tools and then calls `make test`.
+
+Three longer runs are make targets outside CI: `make tight` compares the simulator settings with a tight run, `make crossings` runs the benches at the crossings of the corners, and `make layout-png` draws the layout picture in `doc/`.
 
 ## Sign-off
 
-`signoff` is the project's sign-off, and the project needs it. `signoff run signoff/bpsk_demod.toml` runs every bench at tt, ss_cold and ff_hot, with five fixed-seed mismatch samples of the calibration, and holds each figure to the specification's limits, which are locked in `signoff/bpsk_demod.limits.toml`. Only SIGNOFF PASS, the last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`signoff` is the project's sign-off, and the project needs it. `signoff run signoff/bpsk_demod.toml` runs every bench at tt, ss_cold and ff_hot, with five fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are locked in `signoff/bpsk_demod.limits.toml`. `signoff run signoff/vco.toml` checks the drawn VCO alone: DRC in the kit's KLayout deck and in Magic, LVS against `circuits/vco.sp`, extraction, one row on the extracted netlist, and the planted layout fault. Only SIGNOFF PASS, the last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Ports
 
@@ -82,12 +84,20 @@ Each block is one subcircuit in `circuits/`, and `circuits/core.sp` joins them. 
 | charge pump | charge_pump.sp | current steering, 2.5 uA up and down, idle current into vbuf |
 | buffer | cp_buffer.sp | unity-gain OTA that holds vbuf at vctrl |
 | loop filter | loop_filter.sp | R1 19 kOhm with C1 56 pF, C2 5 pF |
-| VCO | vco.sp | pair against vmid, base current, 5-bit trim, five current-starved stages, tap for the time-out |
+| VCO | vco.sp | pair against vmid, base current, 5-bit trim, five current-starved stages, tap for the time-out; drawn by `layout/vco.py` |
 | divider | divider.sp | static master-slave toggle flip-flop |
 | data path | data_path.sp | XOR, RC low-pass, Schmitt slicer |
 | bias | bias.sp | vdd/2 across a poly resistor, held by a small loop |
 | mid-rail | midrail.sp | 1.8 MOhm divider for vmid, switched 78 kOhm divider that precharges vctrl, C1 and vmid |
 | retime | retime.sp | hold and vco_en retimed on the falling edge of ref2x, latch clock gates for the logic |
+
+## Layout
+
+The VCO with its V-to-I stage and trim array is drawn by one klayout.db script, `layout/vco.py`, which `make layout` runs into `build/layout/vco.gds`. The diode, the tail, the base current and the 31 trim units are 72 fingers of 0.5 um by 4 um on four shared poly columns, interleaved so that each group spreads evenly over the array, with dummy rows on vdd at both ends. The tuning pair is one diffusion in the order A B B A, in a well of its own tied to the tail. The five ring stages are alike, at a pitch of 7.5 um in one row, with the output and tap buffers after them. Every port is labelled on metal 1. The cell is 72.7 um by 39.7 um (2,886 um2).
+
+![VCO layout](doc/vco_layout.png)
+
+`signoff run signoff/vco.toml` finds no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match of 78 devices and 13 ports. Magic's capacitance-only extraction gives 273 fF of wiring, and every whole-circuit bench and the VCO bench simulate that netlist through the VCO's layout key in `signoff/bpsk_demod.toml`. The rest of the core is still schematic, with estimated wire loads on the nets between blocks, because the routing between blocks is not drawn. The VCO's subcircuit never carried estimated loads of its own.
 
 ## Calibration search
 
