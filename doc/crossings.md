@@ -1,18 +1,20 @@
-# Crossings of the block benches
+# Crossings
 
-CI judges every row at tt, ss_cold and ff_hot, where process, supply, temperature and passives move together. The crossings below split them apart, and you run them once, outside CI, with
-
-```
-make crossings-blocks
-```
-
-which joins `signoff/bpsk_demod.toml` and the extra corners of `benches/crossing_corners.toml` into `build/crossings.toml`, checks it with `signoff validate`, and then runs
+CI judges every row at tt, ss_cold and ff_hot, where process, supply, temperature and passives move together. The crossings split them apart. You run them once, outside CI, with
 
 ```
-signoff sim build/crossings.toml doubler pfd cp_buffer bias --corner ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high --samples 0 -j 2 --out build/crossings
+make crossings
 ```
 
-The configuration is kept out of `signoff/` because CI runs every configuration there whole. Every figure below comes from that one command, on the schematic, at ngspice's default integration (trapezoidal rule, trtol 7), with the circuits and benches of commit f8a5866. It took 518 s of CPU and 293 s of wall time on two cores. The target exits with an error while any row is missed.
+which joins `signoff/bpsk_demod.toml` and the extra corners of `benches/crossing_corners.toml` into `build/crossings.toml`, checks it with `signoff validate`, and runs three commands:
+
+```
+signoff sim build/crossings.toml doubler pfd cp_buffer bias vco cal --corner ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high --samples 0 -j 7 --out build/crossings/benches
+signoff sim build/crossings.toml decode_duty --corner tt,ss_cold --at carrier_duty=0.48,0.52 --samples 0 -j 4 --out build/crossings/duty
+signoff sim build/crossings.toml cal --corner ff_hot,ff_cold --samples 5 -j 7 --out build/crossings/mismatch
+```
+
+The configuration is kept out of `signoff/` because CI runs every configuration there whole. Every figure below comes from one run of `make crossings` on commit 9fb8554, with the VCO extracted from its layout (capacitance only) and every other block on the schematic, at the whole circuit's settings of that commit (trapezoidal rule, trtol 7, KLU, 0.2 ns steps). It took 289 minutes of CPU and 58 minutes of wall time on 8 cores, and it exits with an error because one row is missed.
 
 ## Corners
 
@@ -42,7 +44,14 @@ The VCO, cal, lock and decode benches are not run here. They run at the crossing
 | bias_phase_margin | at least 60 deg | 90.6 | 89.5 | 90.2 | 108.9 | 89.7 |
 | cp_buffer_phase_margin | at least 60 deg | 89.5 | 89.0 | 88.9 | 89.2 | 89.4 |
 
-pfd_spurious_pulses is missed at three crossings. Every other row is met at every crossing.
+| fvco_after_cal | within 4% | -0.44 | -1.32 | -0.46 | +0.45 | -0.72 |
+| cal_time | at most 20 us | 15.77 | 15.77 | 15.77 | 15.77 | 15.77 |
+| vco_trim_step | at most 5% | 2.46 | 3.34 | 3.19 | 2.83 | 2.65 |
+| vco_range_low | at most 25.83 MHz | 17.47 | 23.09 | 22.71 | 19.65 | 17.07 |
+| vco_range_high | at least 28.48 MHz | 36.17 | 49.22 | 46.83 | 41.79 | 38.21 |
+| vco_tap_phase | 0.7 to 0.85 T | 0.767 | 0.761 | 0.762 | 0.770 | 0.760 |
+
+pfd_spurious_pulses is missed at three crossings and stays listed in `signoff/pending`. Every other row is met at every crossing. The calibration kept codes 15, 4, 5, 10 and 14 in the order of the table, and the VCO's largest step, 3.34% at ff_cold, is where the plan expected the least room.
 
 ## Spurious PFD pulses
 
@@ -58,7 +67,7 @@ All nine spurious pulses, and the 0.104 V low level at ff_hot_low_supply, come f
 
 The ff_cold deck was rerun by hand (trapezoidal part only, in a copy under /tmp, with the PFD's inner nodes saved). In both pulses the reset was solved in steps of 0.5 to 1.3 ns, longer than the delays of the reset path itself. Over those steps the whole reset loop (the flip-flop outputs, both, late_b and rst) swung from one extreme to the other at every step, the point-to-point ringing of the trapezoidal rule, with late_b between -0.6 and 2.2 V and rst between 0 and 1.9 V, while both clocks were still high. UP and DN were cleared, rose again for one step and were cleared again, and the post script counts that rise as a pulse with no clock edge. In the first pulse the arm nodes, which float while the clock is high, were left at 1.2 V until the reference clock fell 14 ns later.
 
-The pulses are most likely the simulator's ringing at trtol 20, a setting that no other run of the project uses any more (the whole-circuit decks run at trtol 7), and not a fault of the circuit. Note, though, that the bench keeps this part to show that ringing of this kind cannot upset the PFD, and at these crossings it does. The circuit and the bench have not been changed. Whether the part stays at trtol 20 is for the owners of the PFD and its bench to decide.
+The pulses are most likely the simulator's ringing at trtol 20, a setting that no other run of the project uses any more (the whole-circuit decks run at trtol 7), and not a fault of the circuit. Note, though, that the bench keeps this part to show that ringing of this kind cannot upset the PFD, and at these crossings it does. The circuit and the bench are kept as they are, so the part still judges the PFD at that setting, and the miss stands in `signoff/pending`. The figures in this section come from an earlier run of the same block benches on commit f8a5866 (`signoff sim build/crossings.toml doubler pfd cp_buffer bias` at the five crossings), and `make crossings` on 9fb8554 gave the same rows.
 
 ## Figures
 
@@ -106,7 +115,41 @@ The PFD holds no passive, so its figures at ss_cold_passives_low and ff_hot_pass
 
 The bias loop keeps its margin everywhere, but at ss_cold_passives_low its gain falls to 9.7 dB (25.7 dB at ss_cold), so the reference there is held less exactly. The currents follow the poly resistor, from 2.04 to 2.97 uA in the pump sink. No row covers the loop gain or the currents.
 
+### VCO
+
+The VCO bench at the crossings, extracted VCO.
+
+| Figure | ss_hot | ff_cold | ff_hot_low_supply | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|
+| fmin_mhz (code 0) | 17.47 | 23.09 | 22.71 | 19.65 | 17.07 |
+| fmax_mhz (code 31) | 36.17 | 49.22 | 46.83 | 41.79 | 38.21 |
+| step_max_pct | 2.46 | 3.34 | 3.19 | 2.83 | 2.65 |
+| msb_step_lsb | 0.95 | 1.00 | 0.99 | 0.99 | 0.96 |
+| kv_mhz_per_v | 13.8 | 21.2 | 17.7 | 10.1 | 15.5 |
+| duty_pct | 47.9 | 47.5 | 47.8 | 48.9 | 46.0 |
+
+## Carrier duty at tt and ss_cold
+
+The decode_duty bench decodes the 6-bit pattern at 330 kb/s after the 40 us preamble with the carrier at 48% and 52% duty. All four runs decoded 1 1 1 0 0 1 with no error.
+
+| Corner | Duty | Bit errors | Ripple | Supply current | Trim code |
+|---|---|---|---|---|---|
+| tt | 48% | 0 | 11.6 mV | 80.0 uA | 10 |
+| tt | 52% | 0 | 11.8 mV | 80.0 uA | 10 |
+| ss_cold | 48% | 0 | 9.3 mV | 68.1 uA | 20 |
+| ss_cold | 52% | 0 | 9.4 mV | 68.1 uA | 20 |
+
+## Mismatch at the fast end
+
+The cal bench with five fixed-seed mismatch samples at ff_hot and at ff_cold, where the trim step is largest (design review R16). No sample passes 3%, so the step at the fast end was left as it is.
+
+| Corner | Nominal | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|---|
+| ff_hot, fvco_error_pct | -1.82 | -0.33 | -0.44 | -2.12 | +0.92 | -0.21 |
+| ff_hot, trim code | 4 | 4 | 3 | 4 | 5 | 5 |
+| ff_cold, fvco_error_pct | -1.32 | +0.84 | +0.52 | -1.80 | +1.10 | -0.29 |
+| ff_cold, trim code | 4 | 4 | 3 | 4 | 5 | 5 |
+
 ## Not run
 
-- The vco, cal, lock and decode benches at the crossings, and the cal deck's mismatch samples at ff_hot and at the fast cold crossing (R16), wait for the drawn VCO.
-- Decode at 48% and 52% carrier duty at tt and ss_cold (R14) is not part of this target.
+The lock and decode benches at 50% duty are not run at the crossings, only at the three corners of CI. The decode bench at the crossings' own corners is not run either, because its CPU cost (about 29 minutes a run) would double this target.
