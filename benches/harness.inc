@@ -54,10 +54,11 @@ Ccal_done cal_done 0 50f
 
 * Simulator settings and the run
 * ngspice lowers trtol to 1 for the whole circuit once an XSPICE device is present, so
-* set the XSPICE tolerance back to ngspice's default of 7. Hold the step to 0.2 ns,
-* because a 0.5 ns step made the divider chatter. Leave device bypass off, because it
-* moved the VCO's phase by 0.6 ns over the first 40 cycles after the loop closed.
-* tight = 1 gives the comparison run.
+* set the XSPICE tolerance back to ngspice's default of 7. Integrate with Gear, because
+* the trapezoidal rule stepped across the divider's clock edge and lost toggles at ff_hot.
+* Hold the step to 0.2 ns, because a 0.5 ns step made the divider chatter. Leave device
+* bypass off, because it moved the VCO's phase by 0.6 ns over the first 40 cycles after
+* the loop closed. tight = 1 gives the comparison run.
 .param tight = 0
 .csparam tight = {tight}
 .csparam stop_time = {stop_time}
@@ -69,7 +70,7 @@ if tight
   let max_step = 50p
 else
   set xtrtol=7
-  option klu
+  option klu method=gear
   let max_step = 0.2n
 end
 tran $&max_step $&stop_time uic

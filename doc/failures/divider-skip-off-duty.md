@@ -20,3 +20,18 @@ That both moved the error count without removing it fits a numerical cause that 
 ## Fix
 
 Every whole-circuit deck now runs at ngspice's default tolerance of 7 for every device, XSPICE included, with the step held to 0.2 ns (the run block in `benches/harness.inc`). The decode deck at ff_hot then decodes 1 1 1 0 0 1 with no error at 52% duty (`signoff sim signoff/bpsk_demod.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52`, schematic) and at 48% duty (`signoff sim signoff/bpsk_demod.toml decode_duty --corner ff_hot --samples 0 --at carrier_duty=0.48`, schematic). Any setting kept for speed is compared with a run at tolerance 1 first; that comparison is in the README under simulation cost.
+
+## Recurrence at tolerance 7
+
+With device bypass taken out, the same bench lost a bit again at ff_hot with 52% duty: 1 error, decoded 0 1 1 0 0 1, in the sign-off run of CI on e401eca, and again in a rerun with the divider's nodes saved (`signoff sim` of the decode_duty bench at ff_hot, `--at carrier_duty=0.52`, extracted VCO, trapezoidal rule at trtol 7, 0.2 ns steps). carrier_out skipped six toggles in the first 30 us and one at 40.64 us, just after the first flip, which cancelled that flip. At each skip vco_out rose from 0.03 V to 1.16 V in one 0.2 ns step and overshot to 1.95 V in the next, and the master latch's stored node fell from 1.89 V to 0.36 V within that step while its input stayed high.
+
+The lock deck at ff_hot with 52% duty and the divider's nodes saved, 30 us from power-up, was run four ways:
+
+| Integration | trtol | Largest step | Skipped toggles | CPU |
+|---|---|---|---|---|
+| trapezoidal | 7 | 0.2 ns | 6 | 639 s |
+| Gear | 7 | 0.2 ns | 0 | 834 s |
+| trapezoidal | 7 | 0.1 ns | 0 | 1,024 s |
+| trapezoidal | 1 | 0.2 ns | 0 | 1,077 s |
+
+With Gear at trtol 7 the decode bench at ff_hot decodes 1 1 1 0 0 1 with no error at 52% duty (ripple 14.9 mV) and at 48% (14.7 mV), extracted VCO, and the lock bench at tt gives 1.179 us, as the tight run (tolerance 1, reltol 1e-4, 50 ps steps) did. The trapezoidal rule's own error across the steepest edge in the circuit is the cause, so the divider is left as it is. Every whole-circuit deck now integrates with Gear at trtol 7, the cheapest of the three settings that lost no toggle.
