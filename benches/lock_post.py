@@ -10,6 +10,7 @@ import waveform  # noqa: E402
 
 LOCK_LIMIT = 2e-9
 LOCK_CYCLES = 32
+TARGET_PERIOD = 1 / 27.12e6
 
 
 def phase_errors(reference_edges, vco_edges):
@@ -39,6 +40,26 @@ def lock_time(reference_edges, vco_edges, start, limit=LOCK_LIMIT, cycles=LOCK_C
     raise waveform.MeasureError(f"no {cycles} consecutive cycles under {limit * 1e9:g} ns in the record")
 
 
+def first_cycle(reference_edges, vco_edges, start):
+    # Return the phase error at the first reference edge after the ring's first edge
+    vco_edges = vco_edges[vco_edges > start]
+    if len(vco_edges) == 0:
+        raise waveform.MeasureError("no VCO edge after the close")
+    reference_edges = reference_edges[reference_edges > vco_edges[0] - 0.5 * TARGET_PERIOD]
+    if len(reference_edges) == 0:
+        raise waveform.MeasureError("no reference edge after the ring's first edge")
+    return float(phase_errors(reference_edges[:1], vco_edges)[0])
+
+
+def close_error(vco_edges, start, skip=1, periods=4):
+    # Return the frequency error of the first periods after the close, against 27.12 MHz
+    vco_edges = vco_edges[vco_edges > start]
+    if len(vco_edges) < skip + periods + 1:
+        raise waveform.MeasureError("too few VCO edges after the close")
+    span = vco_edges[skip + periods] - vco_edges[skip]
+    return (periods / span * TARGET_PERIOD - 1) * 100
+
+
 def level():
     # Return the logic threshold for the run's supply
     supply = os.environ.get("SIGNOFF_VDD")
@@ -63,6 +84,8 @@ def measure(folder):
     settled = phase_errors(reference[-LOCK_CYCLES:], vco)
     waveform.emit("lock_time_us", locked * 1e6)
     waveform.emit("phase_error_ns", float(np.mean(settled)) * 1e9)
+    waveform.emit("first_phase_error_ns", first_cycle(reference, vco, done[0]) * 1e9)
+    waveform.emit("close_error_pct", close_error(vco, done[0]))
 
 
 if __name__ == "__main__":

@@ -62,6 +62,34 @@ class LockTimeTest(unittest.TestCase):
         np.testing.assert_allclose(lock_post.phase_errors(reference, vco), [-1e-9, 2e-9], atol=1e-18)
 
 
+class CloseTest(unittest.TestCase):
+    def test_first_cycle_error_and_sign(self):
+        print("first cycle after the close, VCO 3 ns late, then 1 ns early")
+        reference = 100e-9 + PERIOD * np.arange(10)
+        late = reference[2:] + 3e-9
+        self.assertAlmostEqual(lock_post.first_cycle(reference, late, 50e-9), 3e-9, delta=1e-15)
+        early = reference[2:] - 1e-9
+        self.assertAlmostEqual(lock_post.first_cycle(reference, early, 50e-9), -1e-9, delta=1e-15)
+
+    def test_close_error_known_frequency(self):
+        print("VCO 1% fast and 2% slow after the close")
+        fast = 100e-9 + PERIOD / 1.01 * np.arange(10)
+        self.assertAlmostEqual(lock_post.close_error(fast, 50e-9), 1.0, places=6)
+        slow = 100e-9 + PERIOD / 0.98 * np.arange(10)
+        self.assertAlmostEqual(lock_post.close_error(slow, 50e-9), -2.0, places=6)
+
+    def test_first_period_is_skipped(self):
+        print("the ring's slow first period is left out")
+        edges = np.concatenate(([0.0], 40e-9 + PERIOD * np.arange(8)))
+        self.assertAlmostEqual(lock_post.close_error(edges, -1e-9), 0.0, places=6)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(waveform.MeasureError):
+            lock_post.close_error(PERIOD * np.arange(5), -1e-9)
+        with self.assertRaises(waveform.MeasureError):
+            lock_post.first_cycle(PERIOD * np.arange(5), np.array([]), 0.0)
+
+
 class MeasureTest(unittest.TestCase):
     def run_post(self, folder):
         environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.8")
@@ -87,6 +115,8 @@ class MeasureTest(unittest.TestCase):
             figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
             self.assertAlmostEqual(float(figures["lock_time_us"]), expected, places=4)
             self.assertAlmostEqual(float(figures["phase_error_ns"]), 0.5, places=2)
+            self.assertAlmostEqual(float(figures["first_phase_error_ns"]), 6.0, places=2)
+            self.assertAlmostEqual(float(figures["close_error_pct"]), 0.0, places=2)
 
     def test_missing_and_garbled_input_fail(self):
         with tempfile.TemporaryDirectory() as folder:
