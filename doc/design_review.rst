@@ -128,21 +128,24 @@ it says otherwise, and its figures are in the README.
        the divider's clock skew, and the divider skips toggles at ff_hot with the carrier
        at 52% duty while the loop stays locked. Any figure made at trtol 20 can be wrong.
      - serious
-     - Every whole-circuit deck runs at ngspice's defaults (trapezoidal rule, trtol 7 for
-       every device, XSPICE included), with the step held to 0.2 ns and the KLU solver.
+     - Every whole-circuit deck runs at ngspice's default trtol of 7 for every device,
+       XSPICE included, with Gear integration, the step held to 0.2 ns and the KLU solver.
        Device bypass was taken out, because against a tight run (tolerance 1, reltol 1e-4,
-       50 ps steps) it moved the VCO's phase by 0.6 ns in the first 40 cycles of lock.
+       50 ps steps) it moved the VCO's phase by 0.6 ns in the first 40 cycles of lock. The
+       trapezoidal rule was taken out, because at trtol 7 it still lost divider toggles at
+       ff_hot with 52% duty.
      - Row decode_errors_duty at ff_hot (0 errors at 48% and 52%). ``make tight`` and the
        comparison in the README. Design-failure note on the divider's false skip.
    * - R13
      - The sign-off run took 4.3 CPU hours, which a machine of 2 cores cannot finish in
        CI's 120 minutes.
      - serious
-     - The run is held to 200 CPU minutes. The whole-circuit decks use the trapezoidal rule
-       at trtol 7 with KLU. A decode preamble of 30 us was tried and withdrawn,
-       because the drawn VCO's slower lock at ff_hot left too little margin (design-failure
-       note on the short preamble).
-     - The README's simulation-cost table and the CPU total of the CI run.
+     - The run is to be held to 200 CPU minutes. The whole-circuit decks use KLU and Gear
+       at trtol 7, the cheapest settings that the tight comparison accepted. A decode
+       preamble of 30 us was tried and withdrawn, because the drawn VCO's slower lock at
+       ff_hot left too little margin (design-failure note on the short preamble).
+     - The README's simulation-cost table and the CPU total of the CI run. The budget is
+       not met and stands in signoff/pending with its figure.
    * - R14
      - The carrier duty range of 48% to 52% is judged at ff_hot only.
      - moderate

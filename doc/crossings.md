@@ -14,7 +14,7 @@ signoff sim build/crossings.toml decode_duty --corner tt,ss_cold --at carrier_du
 signoff sim build/crossings.toml cal --corner ff_hot,ff_cold --samples 5 -j 7 --out build/crossings/mismatch
 ```
 
-The configuration is kept out of `signoff/` because CI runs every configuration there whole. Every figure below comes from one run of `make crossings` on commit 9fb8554, with the VCO extracted from its layout (capacitance only) and every other block on the schematic, at the whole circuit's settings of that commit (trapezoidal rule, trtol 7, KLU, 0.2 ns steps). It took 289 minutes of CPU and 58 minutes of wall time on 8 cores, and it exits with an error because one row is missed.
+The configuration is kept out of `signoff/` because CI runs every configuration there whole. Every figure below comes from one run of `make crossings` on commit 9fb8554, with the VCO extracted from its layout (capacitance only) and every other block on the schematic, at the whole circuit's settings of that commit (trapezoidal rule, trtol 7, KLU, 0.2 ns steps). It took 289 minutes of CPU and 58 minutes of wall time on 8 cores, and it exits with an error because one row is missed. The whole-circuit decks have since moved to Gear integration, because the trapezoidal rule lost divider toggles at ff_hot with 52% duty. The cal crossings and the decode runs at 48% and 52% duty below were made with the trapezoidal rule and have not been rerun with Gear. The block benches keep their own settings and are unchanged.
 
 ## Corners
 
