@@ -8,7 +8,7 @@ VENV := build/venv
 # Post scripts run as python3, so the private environment goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup logic clean-logic main bench test unit signoff clean tight crossings
+.PHONY: all setup logic clean-logic main bench test unit signoff clean tight crossings plots jitter
 
 all: logic
 
@@ -115,3 +115,24 @@ crossings: setup logic layout build/crossings.toml
 	signoff sim build/crossings.toml decode_duty --corner tt,ss_cold --at carrier_duty=0.48,0.52 --samples 0 -j 4 --out $(CROSSINGS_OUT)/duty || status=1; \
 	signoff sim build/crossings.toml cal --corner ff_hot,ff_cold --samples 5 -j 7 --out $(CROSSINGS_OUT)/mismatch || status=1; \
 	exit $$status
+
+# Draw the datasheet's plots from the records that the sign-off run leaves
+RUNS ?= build/signoff/bpsk_demod/spec
+plots: setup
+	$(VENV)/bin/python -m pip install -q -r requirements-plots.txt
+	python3 benches/plot_results.py $(RUNS) doc
+
+# Estimate the VCO's period jitter at tt from a .noise run, outside CI
+# The noise deck reads the starvers' gate node by name, which only the schematic VCO has,
+# so it runs on the schematic; Kv comes from the VCO bench on the extracted VCO.
+JITTER := build/jitter
+$(JITTER).toml: signoff/bpsk_demod.toml
+	mkdir -p $(dir $@)
+	{ cat $<; printf '\n[[bench]]\nname = "vco_noise"\ndeck = "benches/vco_noise.sp"\n'; } > $@.new
+	signoff validate $@.new
+	mv $@.new $@
+
+jitter: setup layout $(JITTER).toml
+	signoff sim $(JITTER).toml vco_noise --corner tt --samples 0 --schematic --out $(JITTER)/noise
+	signoff sim $(JITTER).toml vco --corner tt --samples 0 --out $(JITTER)/vco
+	python3 benches/jitter.py $(JITTER)/noise/spec/vco_noise/tt/vco_noise.txt $(JITTER)/vco/spec/vco/tt/post.log
