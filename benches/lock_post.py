@@ -41,14 +41,14 @@ def lock_time(reference_edges, vco_edges, start, limit=LOCK_LIMIT, cycles=LOCK_C
 
 
 def first_cycle(reference_edges, vco_edges, start):
-    # Return the phase error at the first reference edge after the ring's first edge
+    # Return the first VCO edge after the close less its nearest reference edge
     vco_edges = vco_edges[vco_edges > start]
     if len(vco_edges) == 0:
         raise waveform.MeasureError("no VCO edge after the close")
-    reference_edges = reference_edges[reference_edges > vco_edges[0] - 0.5 * TARGET_PERIOD]
     if len(reference_edges) == 0:
-        raise waveform.MeasureError("no reference edge after the ring's first edge")
-    return float(phase_errors(reference_edges[:1], vco_edges)[0])
+        raise waveform.MeasureError("no reference edge")
+    nearest = reference_edges[np.argmin(np.abs(reference_edges - vco_edges[0]))]
+    return float(vco_edges[0] - nearest)
 
 
 def close_error(vco_edges, start, skip=1, periods=4):
