@@ -42,6 +42,11 @@ Xcal_done search_cal_done 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_1
 Xcore carrier_in rst_n trim4 trim3 trim2 trim1 trim0 hold_in vco_en_in clk_en
 + clk_ref clk_vco data_out carrier_out vdd 0 core
 
+* Search logic's supply current while its clocks run
+* 70 uA, above the 68.5 uA that the OpenROAD flow's power analysis of the routed logic gives
+* at tt over calibration; the logic itself runs in Icarus and draws nothing from vdd.
+Blogic vdd 0 i = {70u} * min(max(v(clk_en) / {vdd}, 0), 1)
+
 * Loads, the logic's clock trees and the output pins
 Cclk_ref clk_ref 0 20f
 Cclk_vco clk_vco 0 20f

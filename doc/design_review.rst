@@ -38,14 +38,15 @@ it says otherwise, and its figures are in the README.
        hold is high. The minimum reset width is 4 us. The precharge current counts in the
        supply figure.
      - cal, lock and decode benches start from 0 V with every capacitor discharged and
-       hold reset for 4 us only. The logic bench's reset-width case is pending.
+       hold reset for 4 us only. The logic bench holds reset for the minimum width.
    * - R3
      - The loop closes on a carrier edge, which is also a reference edge, so the first
        PFD decision and the start phase depend on corner and mismatch.
      - serious
      - hold and vco_en pass through two flip-flops on the falling edge of ref2x in the
        retime block, and the ring restarts from rest at that instant.
-     - lock bench at every corner. The model's lock time is pending with the model.
+     - lock bench at every corner, and the model, which starts from the retimed close
+       with the ring's measured restart delay.
    * - R4
      - An extra reference edge advances the VCO edge by up to 1 ns at ff_hot. If the
        normal edge then misses the reset, the loop slips a cycle and the flip is lost.
@@ -58,7 +59,9 @@ it says otherwise, and its figures are in the README.
        which moves the lock time by 30 to 60%.
      - serious
      - The start phase is fixed by R3, and the model runs the search logic itself.
-     - Pending with the model (row model_lock_time_typical and its goal).
+     - Row model_lock_time_typical and its goal model_lock_error_pct, and the frequency
+       error at the close and the first cycle's phase error, printed by both the model
+       and the lock bench.
    * - R6
      - Every bench repeats the earlier phases, so the longest run and CI may exceed their
        time budgets.
@@ -74,7 +77,8 @@ it says otherwise, and its figures are in the README.
      - moderate
      - freerun is sampled only at the close. Lock and decode are fresh runs from power-up
        with freerun low.
-     - lock and decode benches. The logic bench's freerun case is pending.
+     - lock and decode benches, and the logic bench's case that raises freerun after
+       cal_done.
    * - R8
      - A DN time-out taken from a ring tap as a level clears every short DN pulse of
        normal lock, and the control voltage runs to the rail.
@@ -94,16 +98,20 @@ it says otherwise, and its figures are in the README.
        a model gives false slips or never the extra edge.
      - moderate
      - The decode pattern places flips on an edge, 0.5 ns, 20 ns and 30 ns after one.
-       The model's RC node with two thresholds is pending with the model.
+       The model's doubler is an RC node into two thresholds, solved exactly.
      - doubler bench (edge list for x from 0 to 37 ns, extra, missing and early edges) and
-       the decode bench at every corner. The model side is pending.
+       the decode bench at every corner, and the model bench's doubler_edge_diff_ns, the
+       largest difference between the model's ref2x edges around a flip and the
+       transistors'.
    * - R11
      - With Kv of 10 to 20 MHz/V and a natural frequency of 300 kHz, the ripple limit
        forces C1/C2 of 1.4 to 2.7 and a phase margin of 24 to 35 degrees.
      - serious
      - Kv near 20 MHz/V, C1 56 pF, C2 5 pF, R1 19 kOhm, natural frequency near 150 kHz.
-     - vco bench (kv_mhz_per_v), the loop filter as drawn in its netlist, the lock bench
-       and the ripple row. The model's phase-margin print is pending.
+     - vco bench (kv_mhz_per_v), the lock bench and the ripple row. The model bench's
+       phase_margin_deg from the measured Kv, pump currents and filter gives 37 to 39
+       degrees, not 57, because R1 measures 17.3 kOhm and Kv 17 MHz/V. This stays open
+       in signoff/pending (loop_phase_margin).
    * - D1
      - No document limits the carrier's duty cycle. At 52% the doubled edges alternate
        0.74 ns early and late, and after an extra edge the late normal edge arrives 1.74 ns
@@ -120,9 +128,10 @@ it says otherwise, and its figures are in the README.
      - The supply figure leaves out the search logic, which runs in Icarus and draws
        nothing from vdd, so a chip at 155 uA can report 145 uA.
      - moderate
-     - The logic's calibration current is to be taken from a power analysis of the routed
-       netlist at the search's activity and added to the calibration average.
-     - Pending with the flow, listed in signoff/pending.
+     - The flow's power analysis of the routed logic at the search's activity gives
+       68.5 uA at tt. Every whole-circuit bench carries a 70 uA load on vdd while the
+       logic's clocks run, so the supply figure counts it.
+     - flow bench (calibration_current_ua) and the goal logic_load_margin_ua.
    * - R12
      - At trtol 20 for every device, a 0.18 ns time step spans vco_out's rising edge and
        the divider's clock skew, and the divider skips toggles at ff_hot with the carrier
@@ -174,16 +183,19 @@ it says otherwise, and its figures are in the README.
        so the model's lock time jumps once the frequency left at the close passes about
        0.5%, and a 20% goal can be missed by table error alone.
      - serious
-     - The model's VCO table is to come from a block run with the core's own loads,
-       resolved to 0.05%, and both the model and the lock bench are to print the frequency
-       error at the close and the first cycle's phase error.
-     - Pending with the model (listed in signoff/pending).
+     - The model's VCO table comes from a block run on the extracted VCO with the core's
+       own bias, mid-rail divider and loads, and both the model and the lock bench print
+       the frequency error at the close and the first cycle's phase error.
+     - model bench and lock bench at tt, and the goal model_lock_error_pct.
    * - R19
      - A data-path fault that makes the low-pass faster cannot be caught, because a faster
        path still decodes.
      - serious
-     - The planted data-path slip is to slow the path past half a bit even at ff_hot.
-     - Pending with the model (listed in signoff/pending).
+     - The planted data-path slip draws the low-pass capacitor 95 um square instead of
+       19 um, which slows the path past half a bit even at ff_hot (2.25 to 2.52 us on
+       the data path bench). Ten times the area gave only about 1 us there.
+     - The fault data_path_lowpass_cap, which fails prbs_errors through the model's
+       data-path block run.
    * - R20
      - The crossings of the VCO and the calibration could be closed on the schematic VCO,
        whose capacitance moves every code.

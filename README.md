@@ -41,7 +41,7 @@ Every figure above comes from the schematic (transistors with junction areas and
 
 ## Getting started
 
-The project needs these tools on the machine, where they are called by name: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen for the layout checks, GNU make, and `signoff`, the sign-off command. The kit is SKY130 (sky130A) under `$PDK_ROOT`.
+The project needs these tools on the machine, where they are called by name: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen for the layout checks, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` for the search logic, GNU make, and `signoff`, the sign-off command. The kit is SKY130 (sky130A) under `$PDK_ROOT`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -52,7 +52,7 @@ Two commands do all the set-up on a fresh machine:
 
 Both install NumPy into a private environment under `build/venv` first. `make main` says what it simulates before it starts and takes about 30 minutes on one core. `make bench BENCH=vco CORNER=ff_hot` runs one bench at one corner. CI runs `.ci/run`, which installs make if it is missing, checks the tools and then calls `make test`.
 
-Three longer runs are make targets outside CI: `make tight` compares the simulator settings with a tight run, `make crossings` runs the benches at the crossings of the corners, and `make layout-png` draws the layout picture in `doc/`.
+Longer runs are make targets outside CI: `make tight` compares the simulator settings with a tight run, `make crossings` runs the benches at the crossings of the corners, `make jitter` estimates the VCO's period jitter from a `.noise` run, `make plots` draws the datasheet's plots from the records of the last sign-off run (it installs matplotlib into the private environment), and `make layout-png` draws the layout picture in `doc/`.
 
 ## Sign-off
 
@@ -110,24 +110,65 @@ The VCO with its V-to-I stage and trim array is drawn by one klayout.db script, 
 | stop | 2 | vco_en = 0 |
 | close | | vco_en = 1, hold = freerun, clk_en = 0, cal_done = 1 |
 
+## Model
+
+The real-number SystemVerilog model under `model/` carries the 1,024-bit pseudorandom pattern, which is far too long for the transistors. It runs the search logic `rtl/cal_search.sv` unchanged in Icarus, with one module for each block: the doubler's delayed branch as an RC node into a Schmitt trigger with two thresholds, the PFD with its reset pulse and DN time-out, the pump's up and down currents, the loop filter solved exactly between events, the VCO from its table of frequency against code and control voltage, the divider, and the data path's low-pass and slicer. The loop starts from the retimed close with the ring's measured start delay.
+
+The model bench (`benches/model.py`) takes every parameter from block runs that it makes at the corner, through the configuration's netlists: the VCO table on the extracted VCO with the core's own bias, mid-rail divider and loads, the ring's restart delay, the doubler's time constant and thresholds, the PFD's delay, reset pulse and time-out, the pump currents, the loop filter, the divider delay and the data path bench. It prints the model's lock time, the bit errors on the pattern, the frequency error left at the close, the first cycle's phase error, the loop's phase margin from the block figures, and the largest difference between the model's ref2x edges around a flip and the doubler's.
+
+## Search logic
+
+The search logic has a self-checking testbench around the model's VCO in Icarus (`benches/logic/`): calibration at a slow, a typical and a fast VCO table, the rounding between c and c + 1 with unequal errors in both orders, codes 0 and 31, freerun raised after cal_done, the minimum reset width and a second reset during data. A reset test fails on any unknown output. `flow/run.py` takes the logic through OpenROAD-flow-scripts on sky130hd, times the routed design at the slow and the fast corner with a 5% derate, and estimates the logic's current during calibration from a power analysis with the activity of a gate-level simulation of the routed netlist. Every whole-circuit bench carries that current as a 70 uA load on vdd while the logic's clocks run, and a goal of the configuration holds the load above the flow's figure.
+
+## Simulation settings
+
+Every whole-circuit deck takes its settings from one run block in `benches/harness.inc`. It runs at ngspice's default truncation tolerance of 7 for every device, the XSPICE bridges included (`set xtrtol=7`, because ngspice otherwise lowers trtol to 1 once an XSPICE device is present), with Gear integration, the KLU solver and the step held to 0.2 ns. Device bypass is off. `tight=1` gives the comparison run: tolerance 1 for every device, reltol 1e-4, Gear and 50 ps steps. `make tight` runs decode at ff_hot with 52% duty and lock at tt both ways, once and outside CI.
+
+| Bench | Settings in use | Tight run |
+|---|---|---|
+| decode, ff_hot, 52% duty | 0 bit errors, code 4, ripple 14.89 mV, 99.24 uA | {{TIGHT_DECODE}} |
+| lock, tt | 1.179 us, code 10 | 1.18 us, code 10 |
+
+The decode figures at the settings in use come from `signoff sim signoff/bpsk_demod.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52` on f08e7ca, and the lock figures from `signoff sim signoff/bpsk_demod.toml lock --corner tt --samples 0` on the same commit, both with the extracted VCO. The tight runs are `signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at tight=1` ({{TIGHT_DECODE_RUN}}) and `signoff sim build/tight.toml lock --corner tt --samples 0 --at tight=1` (on 2a943cc, whose circuits and lock deck's settle are those of today, extracted VCO, 5,290 s of CPU). `build/tight.toml` is the configuration with three times the patience, which `make tight` writes.
+
+These settings were compared on the way:
+
+| Settings | Lock at tt | Decode at ff_hot, 52% duty |
+|---|---|---|
+| trapezoidal, trtol 7, KLU, device bypass, 0.2 ns | 3.87 us | 0 errors with a 40 us preamble |
+| the same with 0.1 ns steps | 4.17 us | |
+| the same at trtol 1 | 1.18 us | |
+| Gear with device bypass | 1.18 us | |
+| trapezoidal, trtol 7, KLU, no bypass, 0.2 ns | 3.28 us | 1 error, six skipped divider toggles in 30 us |
+| the same with SPARSE in place of KLU | 3.28 us | |
+| trapezoidal at 0.1 ns, or at trtol 1 | | no skipped toggle in 30 us |
+| Gear, trtol 7, KLU, no bypass, 0.2 ns (in use) | 1.179 us | 0 errors |
+
+At tt the loop locks in exactly the 32 cycles that the lock definition needs, so a phase error of -2.01 ns against -1.98 ns at cycle 30 moves the lock time by 2 us. The trapezoidal runs without bypass followed the tight run's phase within 0.1 ns and fell on the wrong side of that step. The trapezoidal rule also stepped across vco_out's rising edge at ff_hot and lost divider toggles (design-failure note on the divider's false skip). A largest step of 0.5 ns made the divider chatter and cost 2 bit errors at tt, so it is not used.
+
 ## Simulation cost
 
-One simulated microsecond of the whole circuit at tt takes about 23 s of CPU on one core of this machine (decode bench at tt, `make bench BENCH=decode CORNER=tt`, 57.7 us simulated in 22 min 17 s of user time, schematic). The calibration phase costs a little more per microsecond than the loop phases (cal bench at tt, 21.5 us in 10 min 40 s, about 30 s per microsecond). The longest runs are therefore the decode benches, at 21 to 23 minutes each at the three corners, which is above the 15 minutes that the plan allows. A whole `signoff run` simulates about 670 us of the whole circuit over its corners, duty cycles and mismatch samples; its specification check took 52 minutes of wall time on 8 cores in the CI run named under Results.
+One simulated microsecond of the whole circuit at tt takes {{SPU}} s of CPU on one core (decode bench at tt in the sign-off run of {{CI_RUN}}, extracted VCO). The CPU minutes of each bench and corner in that run:
 
-These were tried:
+{{COST_TABLE}}
 
-| Change | Effect |
+The whole `signoff run` of both configurations took {{CPU_TOTAL}} CPU minutes and {{WALL}} minutes of wall time on 8 cores. That is over the budget of 200 CPU minutes, which a machine of 2 cores needs to finish CI's sign-off within 120 minutes, and over the specification's aim of 30 minutes of wall time on 8 cores. The budget stands in `signoff/pending` with that figure.
+
+| Attempt | Effect |
 |---|---|
-| Decks save only the nodes that their measures read | smaller records, no change in CPU time |
-| `set xtrtol` in each whole-circuit deck | ngspice lowers trtol to 1 once an XSPICE device is present; keeping the configuration's tolerance removed a factor of 5 in time steps |
-| trapezoidal rule at trtol 20 | 1.8 times faster than the default, but it stepped 1 ns across clock edges, the retime latches flipped between edges and the clock nodes rang by 0.1 V; rejected |
-| Gear integration at trtol 20 with the step held to 0.2 ns | no latch flips in 12 us of calibration (runs by hand with the latches probed); adopted |
-| PFD redrawn from 104 to 51 transistors, VCO from 149 to 78, logic buffers from buf_2 to buf_1 | about a quarter fewer devices in the core |
+| KLU in place of SPARSE | same figures, about 0.83 of the time, kept |
+| device bypass | about 0.78 of the time, but 0.6 ns of VCO phase lost in the first 40 cycles of lock at tt, withdrawn |
+| decode preamble of 30 us in place of 40 us | a sixth less decode time, but 1 bit error at ff_hot with 48% duty on the drawn VCO, withdrawn (design-failure note on the short preamble) |
+| lock window cut to 32 us and cal window to 21 us | about 10% less for those benches, kept |
+| trapezoidal rule in place of Gear | 0.78 of the time, but lost divider toggles at ff_hot, withdrawn |
+| PFD redrawn from 104 to 51 transistors, VCO from 149 to 78, logic buffers from buf_2 to buf_1 | about a quarter fewer devices in the core, kept |
 
-Each transistor costs time at every step and the VCO runs throughout, so the remaining cost is the time step that the ring's and the PFD's edges need. Starting the data earlier than 40 us would shorten the decode benches and make them harder, and has not been done.
+Each transistor costs time at every step and the VCO runs throughout, so what remains is the number of devices on the paths that run for the whole record and the time step that the ring's edges need.
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/block_results.md`: the block benches at the three corners.
+- `doc/datasheet.md`: the user guide, with the results over corners and the plots.
+- `doc/crossings.md`: the benches at the crossings of the corners.
 - `doc/failures/`: one note for each design failure met, with its cause and fix.

@@ -1,0 +1,71 @@
+# BPSK command demodulator datasheet
+
+The demodulator recovers the differentially encoded BPSK commands that a reader sends over an implant's 13.56 MHz inductive link, at up to 330 kb/s, and gives you the recovered carrier as well. It is built in SKY130 on 1.8 V devices and runs from one 1.71 V to 1.89 V supply from -10 C to 85 C. It contains no analog multiplier. A frequency doubler removes the modulation, a charge-pump PLL locks to the doubled carrier, a divide-by-2 gives the carrier back, and an XOR of the input with that carrier, low-pass filtered and sliced, gives the phase state on data_out. Your controller differences successive data_out samples, one per bit, so the divider's 180 degree ambiguity does no harm.
+
+## Operation
+
+After you release rst_n, the IP holds the VCO's control voltage at mid-rail and a binary search sets the VCO's 5-bit current trim, counting VCO half cycles over 32 carrier cycles for each bit. It then closes the loop and raises cal_done. Calibration takes 214 carrier cycles (15.8 us), and the loop locks within a few microseconds after that. The reader's unmodulated preamble must therefore last at least 40 us from the release of rst_n, and data_out is valid once that preamble has passed.
+
+Sample data_out once per bit, three quarters of the way into the bit, and take the level during the preamble as the reference for the first bit. A change of level between two samples is a 1.
+
+| Requirement | Value |
+|---|---|
+| carrier_in | 13.56 MHz, rail to rail, duty cycle 48% to 52% |
+| Data rate | up to 330 kb/s |
+| Preamble, unmodulated, from the release of rst_n | at least 40 us |
+| rst_n low width | at least 4 us, from power-up too |
+| freerun | tie low in use |
+| Supply | 1.71 V to 1.89 V |
+| Temperature | -10 C to 85 C |
+
+The minimum reset width comes from the precharge of the loop filter. From power-up, the 39 kOhm precharge divider needs 4 us of reset and the 32-cycle settle step to bring vctrl within 5 mV of mid-rail before the first search window.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.71 V to 1.89 V |
+| carrier_in | input | shaped BPSK carrier |
+| rst_n | input | asynchronous reset, active low; the search starts at its release |
+| freerun | input | test mode that keeps the loop open after calibration |
+| data_out | output | sliced phase state |
+| carrier_out | output | recovered 13.56 MHz carrier, 50 fF load |
+| cal_done | output | high once the trim is set and the loop is closed |
+
+## Results
+
+{{RESULTS}}
+
+## Supply current
+
+{{SUPPLY}}
+
+## VCO
+
+{{VCO}}
+
+![VCO frequency against trim code](fvco_code.png)
+
+The VCO's period jitter is an estimate, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. `make jitter` runs `.noise` on the bias, the tuning pair and the trim mirror at code 10 and tt with the ring held, refers the noise at the starvers' gate node back to vctrl by its low-frequency gain, turns it into frequency noise through the extracted VCO's Kv (17.2 MHz/V), and integrates it over one period's sinc window. It gives {{JITTER_FREE}} ps rms of period jitter free running (from 1 kHz) and {{JITTER_LOCKED}} ps above the loop's natural frequency of 150 kHz, which is what the locked loop leaves. The noise of the ring's own switching devices is not in this estimate. The noise deck runs on the schematic VCO, because it reads an internal node by name.
+
+## Lock and decode
+
+![Phase error after calibration, tt](lock_tt.png)
+
+The lock transient above is the lock bench at tt: the VCO-to-reference phase error at each ref2x edge after cal_done. Lock is counted at the end of the first 32 consecutive cycles under 2 ns.
+
+![Decoded pattern, tt](decode_tt.png)
+
+The decoded pattern above is the decode bench at tt: the bench's data, which flips the carrier's phase at every 1 bit, data_out, and vctrl with its ripple at each flip.
+
+## Layout
+
+![VCO layout](vco_layout.png)
+
+The VCO with its V-to-I stage and trim array is drawn (72.7 um by 39.7 um). Its extracted netlist, capacitance only, is what every whole-circuit figure above simulates. The rest of the core is simulated on the schematic with estimated wire loads.
+
+## How the figures were made
+
+{{PROVENANCE}}
+
+`make plots` draws the three plots from the records that the sign-off run leaves in `build/signoff/bpsk_demod/spec`, and `make layout-png` draws the layout.
