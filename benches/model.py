@@ -44,9 +44,11 @@ def window_frequency(edges, start, stop):
     if len(inside) < 2:
         raise MeasureError(f"fewer than two rising edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
     hertz = (len(inside) - 1) / (inside[-1] - inside[0])
+    # A transient run has no noise, so the periods scatter only by the error of each edge's
+    # time, and the window's mean, set by its first and last edges, carries that error once.
     periods = np.diff(inside)
     if len(periods) > 1:
-        spread = float(np.std(periods, ddof=1) / np.sqrt(len(periods)) / np.mean(periods))
+        spread = float(np.std(periods, ddof=1) / len(periods) / np.mean(periods))
         if spread > RESOLUTION_LIMIT:
             raise MeasureError(f"periods in the window from {start * 1e9:.1f} ns scatter by "
                                f"{spread * 100:.3f}% on their mean")

@@ -55,6 +55,14 @@ class FitTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             bench.window_frequency(np.array([10e-9]), 0, 150e-9)
 
+    def test_window_frequency_edge_error(self):
+        print("model bench: 50 ps edge errors on 55 ns periods pass, 2 ns fail", flush=True)
+        edges = 55e-9 * np.arange(4) + np.array([0, 50e-12, -50e-12, 0])
+        bench.window_frequency(edges, 0, 200e-9)
+        edges = 55e-9 * np.arange(4) + np.array([0, 2e-9, -2e-9, 0])
+        with self.assertRaises(MeasureError):
+            bench.window_frequency(edges, 0, 200e-9)
+
     def test_window_frequency_scattered(self):
         edges = np.cumsum([36e-9, 40e-9, 34e-9, 41e-9, 35e-9])
         with self.assertRaises(MeasureError):
