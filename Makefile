@@ -61,19 +61,20 @@ clean:
 # Compare the whole-circuit settings with a tight run, outside CI
 # Four runs in parallel: decode at ff_hot with 52% duty and lock at tt, each at the
 # settings in use and at tolerance 1, reltol 1e-4 and 50 ps steps. The tight runs take
-# about 80 minutes each, past the benches' own time-outs, so the configuration is
-# copied with three times the patience.
+# 80 to 100 minutes each, past the benches' own time-outs, so the configuration is
+# copied with three times the patience. Decode starts its pattern at 30 us, because the
+# tight run at 40 us stopped on a time step too small at the pattern's first breakpoint.
 TIGHT := build/tight
 build/tight.toml: signoff/bpsk_demod.toml
 	mkdir -p $(dir $@)
-	{ echo "patience = 3"; cat $<; } > $@.new
+	{ echo "patience = 3"; sed 's/--start 40e-6 --rate 330e3/--start 30e-6 --rate 330e3/' $<; } > $@.new
 	signoff validate $@.new
 	mv $@.new $@
 
 tight: setup logic layout build/tight.toml
-	@echo "decode at ff_hot with 52% duty and lock at tt, in use and tight; about 80 minutes"
-	signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --out $(TIGHT)/decode > $(TIGHT)_decode.log 2>&1 & \
-	signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at tight=1 --out $(TIGHT)/decode_tight > $(TIGHT)_decode_tight.log 2>&1 & \
+	@echo "decode at ff_hot with 52% duty and lock at tt, in use and tight; about 100 minutes"
+	signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at data_start=30e-6 --out $(TIGHT)/decode > $(TIGHT)_decode.log 2>&1 & \
+	signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at data_start=30e-6 --at tight=1 --out $(TIGHT)/decode_tight > $(TIGHT)_decode_tight.log 2>&1 & \
 	signoff sim build/tight.toml lock --corner tt --samples 0 --out $(TIGHT)/lock > $(TIGHT)_lock.log 2>&1 & \
 	signoff sim build/tight.toml lock --corner tt --samples 0 --at tight=1 --out $(TIGHT)/lock_tight > $(TIGHT)_lock_tight.log 2>&1 & \
 	wait

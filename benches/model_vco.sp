@@ -66,6 +66,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+
+* Integrate with Gear, because the trapezoidal rule at 0.2 ns steps lost divider toggles at ff_hot
+option method=gear
 save v(vco_out) v(tap) v(vco_en) v(vctrl) v(vmid) v(carrier_out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 echo "model_vco: sweeping 16 codes at three control voltages"
 tran 0.2n $&sweep_end

@@ -24,20 +24,28 @@ carrier_in ─► input_buffer ─┬─► doubler (RC delay, Schmitt, AOI XOR)
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| VCO frequency error after calibration | within 4% | +0.07% (code 8) | -0.60% (code 16) | -0.34% (code 5) | cal |
-| VCO frequency error after calibration, five mismatch samples | within 4% | -1.20% to +0.41% (codes 8 to 11) | | | cal |
-| Calibration time from reset release | at most 20 us | 15.76 us | 15.77 us | 15.76 us | cal |
-| Lock time from the end of calibration | at most 15 us | 1.18 us | 3.98 us | 3.94 us | lock |
+| VCO frequency error after calibration | within 4% | +0.36% (code 10) | -0.48% (code 20) | -1.93% (code 4) | cal |
+| VCO frequency error after calibration, five mismatch samples | within 4% | -1.63% to +0.44% (codes 8 to 10) | | | cal |
+| Calibration time from reset release | at most 20 us | 15.77 us | 15.77 us | 15.76 us | cal |
+| Lock time from the end of calibration | at most 15 us | 1.18 us | 5.38 us | 7.19 us | lock |
 | Bit errors, 6-bit pattern at 330 kb/s | 0 | 0 | 0 | 0 | decode |
-| Control-voltage ripple at a phase flip | at most 25 mV | 12.0 mV | 9.6 mV | 15.2 mV | decode |
-| Supply current, largest phase average | at most 150 uA at tt | 74.5 uA | 63.2 uA | 93.2 uA | decode |
+| Bit errors, 1,024-bit pseudorandom pattern at 330 kb/s (model) | 0 | 0 | 0 | 0 | model |
+| Control-voltage ripple at a phase flip | at most 25 mV | 11.8 mV | 9.2 mV | 14.8 mV | decode |
+| Supply current, largest phase average | at most 150 uA at tt | 148.6 uA | 137.8 uA | 169.2 uA | decode |
+| Model's lock time against the transistors' (goal) | within 20% at tt | 1.18 us, +0.08% | 5.64 us | 3.84 us | model |
 | Bit errors at 660 kb/s (stretch) | 0 at tt | 0 | | | decode_fast |
-| Bit errors at 48% and 52% carrier duty | 0 | | | 4 and 1 (not met) | decode_duty |
+| Bit errors at 48% and 52% carrier duty | 0 | | | 0 and 0 | decode_duty |
 | Buffer phase margin over the control range | at least 60 deg | 89.3 deg | 89.6 deg | 88.9 deg | cp_buffer |
+| Self-checking bench of the search logic, failures | 0 | 0 | | | logic |
+| Unknown outputs after reset in Icarus | 0 | 0 | | | logic |
+| Routing violations of the search logic | 0 | 0 | | | flow |
+| Worst slack at the slow and fast corners, 5% derate | at least 0 ns | 0.836 ns slow, 0.094 ns fast | | | flow |
 
-Each figure comes from the sign-off run of CI's `.ci/run` on a clean clone of commit 408eb35 on 2026-12-23 (`signoff run signoff/bpsk_demod.toml`, which ended SIGNOFF OPEN), on the schematic, with the search logic co-simulated; the supply current at ss_cold and ff_hot is printed by the same decode runs, where the specification holds it at tt only. The model's rows (the 1,024-bit pseudorandom pattern and the model's lock time), the logic's bench and its flow are not in this table: see `signoff/pending`. The supply current is the largest of the averages over calibration, lock and data, and it leaves out the search logic, which runs in Icarus and draws nothing from vdd.
+Each figure comes from the sign-off run of CI's `.ci/run` on a clean clone of commit bc62701 on 2026-12-23 (`signoff run signoff/bpsk_demod.toml`, which ended SIGNOFF FAIL). Every row and goal passed in that run. Its fault check failed, because the data-path fault's model run at ff_hot stopped in the VCO table deck, where the trapezoidal rule had lost a divider toggle, so that run gave no figure (design-failure note on the model's VCO table and the divider). That deck now integrates with Gear like the whole-circuit decks; the model rows after that change are given under the table. The transistor figures simulate the extracted VCO (capacitance only) with every other block on the schematic, with junction areas and estimated wire loads on the nets between blocks, and with the search logic co-simulated in Icarus. The model's figures come from the real-number model with its parameters from block runs at the same corner, its VCO table from the extracted VCO. The logic's figures are RTL in Icarus, and the flow's come from the routed layout of the search logic. The supply current at ss_cold and ff_hot is printed by the same decode runs, where the specification holds it at tt only. It is the largest of the averages over calibration, lock and data, which is the calibration average at every corner, and it counts the search logic as a 70 uA load on vdd while the logic's clocks run. The flow's power analysis gives 68.5 uA for the routed logic at tt. Without that load the analog core draws 78.6 uA at tt during calibration.
 
-Every figure above comes from the schematic (transistors with junction areas and estimated wire loads). No block is drawn yet, so nothing comes from an extracted layout. The rows that are not met, and every part not built yet, stand in `signoff/pending` with their reasons. The block benches (VCO, bias, doubler, PFD, buffer) and their figures at the three corners are in `doc/block_results.md`.
+After the model's VCO table deck moved to Gear, the model bench was rerun at each corner (`signoff sim signoff/bpsk_demod.toml model --corner CORNER --samples 0` on bc62701 with that one change): 0 bit errors on the pseudorandom pattern at every corner, lock times of 1.18 us at tt, 5.61 us at ss_cold and 3.76 us at ff_hot, and the same codes as before. With the planted data-path fault the same command in a patched copy counted 354 bit errors at ff_hot, where the CI run had no figure, and the CI run's fault runs counted 640 at tt and 668 at ss_cold.
+
+The model and the transistors keep the same trim code at tt and ss_cold, and adjacent codes at ff_hot (5 against 4), where the model's lock time is therefore not comparable. The loop's phase margin from the block figures is 38.9 degrees at tt, 34.1 at ss_cold and 37.1 at ff_hot, below the 57 degrees of the plan. That finding stays open in `signoff/pending`, with every other row not met. The block benches (VCO, bias, doubler, PFD, buffer) and their figures at the three corners are in `doc/block_results.md`, and the datasheet in `doc/datasheet.md` gives the results as a user guide.
 
 ## Getting started
 
@@ -122,20 +130,20 @@ The search logic has a self-checking testbench around the model's VCO in Icarus 
 
 ## Simulation settings
 
-Every whole-circuit deck takes its settings from one run block in `benches/harness.inc`. It runs at ngspice's default truncation tolerance of 7 for every device, the XSPICE bridges included (`set xtrtol=7`, because ngspice otherwise lowers trtol to 1 once an XSPICE device is present), with Gear integration, the KLU solver and the step held to 0.2 ns. Device bypass is off. `tight=1` gives the comparison run: tolerance 1 for every device, reltol 1e-4, Gear and 50 ps steps. `make tight` runs decode at ff_hot with 52% duty and lock at tt both ways, once and outside CI.
+Every whole-circuit deck takes its settings from one run block in `benches/harness.inc`. It runs at ngspice's default truncation tolerance of 7 for every device, the XSPICE bridges included (`set xtrtol=7`, because ngspice otherwise lowers trtol to 1 once an XSPICE device is present), with Gear integration, the KLU solver and the step held to 0.2 ns. Device bypass is off. `tight=1` gives the comparison run: tolerance 1 for every device, reltol 1e-4, Gear and 50 ps steps. `make tight` runs decode at ff_hot with 52% duty and lock at tt both ways, once and outside CI. Decode starts its pattern at 30 us there, 10 us earlier than the benches do, because the tight run with the pattern at 40 us stopped at 39.97 us with a time step too small at the pattern's first breakpoint, after 100 minutes of CPU.
 
 | Bench | Settings in use | Tight run |
 |---|---|---|
-| decode, ff_hot, 52% duty | 0 bit errors, code 4, ripple 14.89 mV, 99.24 uA | {{TIGHT_DECODE}} |
+| decode, ff_hot, 52% duty, pattern at 30 us | 0 bit errors, code 4, ripple 9.67 mV, 99.23 uA in calibration | 0 bit errors, code 4, ripple 9.68 mV, 99.3 uA |
 | lock, tt | 1.179 us, code 10 | 1.18 us, code 10 |
 
-The decode figures at the settings in use come from `signoff sim signoff/bpsk_demod.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52` on f08e7ca, and the lock figures from `signoff sim signoff/bpsk_demod.toml lock --corner tt --samples 0` on the same commit, both with the extracted VCO. The tight runs are `signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at tight=1` ({{TIGHT_DECODE_RUN}}) and `signoff sim build/tight.toml lock --corner tt --samples 0 --at tight=1` (on 2a943cc, whose circuits and lock deck's settle are those of today, extracted VCO, 5,290 s of CPU). `build/tight.toml` is the configuration with three times the patience, which `make tight` writes.
+The decode run at the settings in use is `signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at data_start=30e-6` on bc62701 (1,433 s of CPU), and its calibration current is given without the 70 uA load that stands for the search logic, which the tight run did not have. The lock run is `signoff sim signoff/bpsk_demod.toml lock --corner tt --samples 0` on f08e7ca (877 s). The tight runs are the same commands with `--at tight=1`, on 2a943cc, whose circuits are those of today, with the pattern at 30 us in the deck itself (7,484 s and 5,290 s of CPU). All four use the extracted VCO. `build/tight.toml` is the configuration with three times the patience and the decode post script's start at 30 us, which `make tight` writes. With the pattern at 40 us, Gear at the settings in use decodes at ff_hot with no error at 52% duty (ripple 14.89 mV) and at 48% (14.68 mV).
 
 These settings were compared on the way:
 
 | Settings | Lock at tt | Decode at ff_hot, 52% duty |
 |---|---|---|
-| trapezoidal, trtol 7, KLU, device bypass, 0.2 ns | 3.87 us | 0 errors with a 40 us preamble |
+| trapezoidal, trtol 7, KLU, device bypass, 0.2 ns | 3.87 us | 0 errors, ripple 9.62 mV, 100.7 uA, pattern at 30 us |
 | the same with 0.1 ns steps | 4.17 us | |
 | the same at trtol 1 | 1.18 us | |
 | Gear with device bypass | 1.18 us | |
@@ -148,11 +156,25 @@ At tt the loop locks in exactly the 32 cycles that the lock definition needs, so
 
 ## Simulation cost
 
-One simulated microsecond of the whole circuit at tt takes {{SPU}} s of CPU on one core (decode bench at tt in the sign-off run of {{CI_RUN}}, extracted VCO). The CPU minutes of each bench and corner in that run:
+One simulated microsecond of the whole circuit at tt takes about 33 s of CPU on one core (decode bench at tt, 58.2 us in 31.8 minutes, in the sign-off run of CI's `.ci/run` on a clean clone of bc62701, extracted VCO, with all 8 cores busy). On a quiet machine the same deck at ff_hot took 28 s per microsecond (1,648 s for 58.2 us). The minutes of each bench and corner in that sign-off run, each run on one thread, except the model bench, whose VCO table runs as two processes, and the flow, which uses 2 cores:
 
-{{COST_TABLE}}
+| Bench | tt | ss_cold | ff_hot | Other runs |
+|---|---|---|---|---|
+| decode | 31.8 | 30.4 | 33.5 | |
+| decode_duty | | | 27.3 and 28.2 | 48% and 52% duty |
+| decode_fast | 24.3 | | | |
+| lock | 19.4 | 18.3 | 20.2 | |
+| cal | 10.4 | 9.8 | 11.4 | 10.2 to 10.7 for each of five mismatch samples |
+| model | 8.7 | 8.1 | 8.2 | wall minutes of two processes |
+| vco | 2.1 | 2.0 | 2.3 | |
+| pfd | 1.2 | 1.2 | 1.2 | |
+| doubler | 0.6 | 0.6 | 0.6 | 0.5 to 0.6 for each mismatch sample |
+| flow | 2.9 | | | 2 cores |
+| bias, cp_buffer, logic | under 0.1 each | | | |
 
-The whole `signoff run` of both configurations took {{CPU_TOTAL}} CPU minutes and {{WALL}} minutes of wall time on 8 cores. That is over the budget of 200 CPU minutes, which a machine of 2 cores needs to finish CI's sign-off within 120 minutes, and over the specification's aim of 30 minutes of wall time on 8 cores. The budget stands in `signoff/pending` with that figure.
+The planted faults rerun their rows: the model bench at three corners and the doubler and logic benches, 620 s of wall time in all.
+
+CI's `make test` in that run took 371.7 CPU minutes (369.4 user and 2.3 system) and 73.4 minutes of wall time on 8 cores, of which the specification check of `signoff/bpsk_demod.toml` took 61.4 minutes and its planted faults 10.3. It stopped at the failed fault check of that configuration (see below), so `signoff/vco.toml` did not run there; its own run takes a few minutes. That is far over the budget of 200 CPU minutes, which a machine of 2 cores needs to finish CI's sign-off within 120 minutes, and over the specification's aim of 30 minutes of wall time on 8 cores. On 2 cores the run would take over three hours and CI would time out. The budget stands in `signoff/pending` with that figure.
 
 | Attempt | Effect |
 |---|---|
