@@ -8,4 +8,4 @@ At that looser tolerance the simulator took 1 ns steps through most of each peri
 
 The calibration at tt was compared once with a tighter run (Gear at trtol 7, a relative tolerance of 1e-4 and steps of at most 0.1 ns, run by hand with the sign-off tool's ngspice settings). Both kept trim code 8, the calibration time was 15.765 us in both, and the VCO error after calibration was +0.13% against +0.07% at the settings in use. The tighter run took twice the CPU time.
 
-That tolerance later proved too loose for the divider (design-failure note on the divider's false skip), so every whole-circuit deck now sets `xtrtol` to 7, ngspice's default, and runs with the trapezoidal rule, KLU and device bypass at 0.2 ns steps. The run block in `benches/harness.inc` holds these settings once for every whole-circuit deck, and the README compares them with a run at tolerance 1.
+That tolerance later proved too loose for the divider (design-failure note on the divider's false skip), so every whole-circuit deck now sets `xtrtol` to 7, ngspice's default, and runs with Gear integration and KLU at 0.2 ns steps, without device bypass, after the trapezoidal rule also lost divider toggles at that tolerance. The run block in `benches/harness.inc` holds these settings once for every whole-circuit deck, and the README compares them with a run at tolerance 1.
