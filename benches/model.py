@@ -14,6 +14,7 @@ BENCHES = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, BENCHES)
 from waveform import MeasureError, crossings, read_wrdata  # noqa: E402
+from pfd_post import pulses  # noqa: E402
 
 TARGET_HZ = 27.12e6
 CODES = 32
@@ -280,18 +281,6 @@ def edge_difference(model_edges, transistor_edges, before=EDGES_BEFORE, after=ED
 PFD_VECTORS = ("v(hold)", "v(refa)", "v(vcoa)", "v(upa)", "v(dna)", "v(refc)", "v(vcoc)",
                "v(tapc)", "v(upc)", "v(dnc)")
 PFD_PERIOD = 36.87e-9
-
-
-def pulses(time, value, level):
-    # Pair each rising crossing with the falling crossing after it
-    rises = crossings(time, value, level, "rise")
-    falls = crossings(time, value, level, "fall")
-    found = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            found.append((float(rise), float(later[0])))
-    return found
 
 
 def clock_to_output(clock, outputs, limit=5e-9):

@@ -136,17 +136,17 @@ Every figure in this document is from the schematic. The block benches at the cr
 
 ## Run cost
 
-CPU time of one run (user time of `signoff sim` and its ngspice, one thread, with other jobs sharing the machine):
+Time of one run in the sign-off run of CI's `.ci/run` on a clean clone of bc62701, one thread each, with all 8 cores busy, to the nearest 6 s (from the run folders' file times; extracted VCO, other blocks on the schematic):
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vco | 134 s | 130 s | 132 s |
-| pfd | 63 s | 59 s | 63 s |
-| doubler | 30 s | 33 s | 27 s |
-| cp_buffer | 1.1 s | 1.2 s | 1.0 s |
-| bias | 0.9 s | 0.9 s | 0.9 s |
+| vco | 126 s | 120 s | 138 s |
+| pfd | 72 s | 72 s | 72 s |
+| doubler | 36 s | 36 s | 36 s |
+| cp_buffer | under 6 s | under 6 s | under 6 s |
+| bias | under 6 s | under 6 s | under 6 s |
 
-The five mismatch samples with the nominal run took 4 s for cp_buffer and 171 s for the doubler.
+Each of the five mismatch samples took about as long as the nominal run, 30 to 36 s for the doubler.
 
 ## Data path
 
