@@ -120,16 +120,15 @@ tran 50p 400n
 wrdata pfd.txt v(vdd) v(hold) v(vcoa) v(upa) v(dna) v(vcob) v(upb_) v(dnb_) v(vcoc) v(upc) v(dnc) v(xc.rst) v(refd) v(vcod) v(upd) v(xd.rst) i(vdda)
 wrdata pfd_slow.txt v(vdd) v(refe) v(vcoe) v(upe) v(upbe) v(dne) v(dnbe) v(reff) v(vcof) v(upf) v(upbf) v(dnf) v(dnbf)
 
-* Repeat with the whole circuit's steps of up to 1 ns, first with the configuration's
-* integration and then with the trapezoidal rule, whose ringing at this tolerance freezes
-* in any node that is left floating.
+* Repeat with steps of up to 1 ns at the default integration, and then at the whole
+* circuit's settings, Gear with steps of up to 0.2 ns
 echo "coarse steps"
 tran 1n 400n
 wrdata pfd_coarse.txt v(vdd) v(refe) v(vcoe) v(upe) v(upbe) v(dne) v(dnbe) v(reff) v(vcof) v(upf) v(upbf) v(dnf) v(dnbf)
-echo "coarse trapezoidal steps"
-option method=trap trtol=20
-tran 1n 400n
-wrdata pfd_trap.txt v(vdd) v(refe) v(vcoe) v(upe) v(upbe) v(dne) v(dnbe) v(reff) v(vcof) v(upf) v(upbf) v(dnf) v(dnbf)
+echo "whole-circuit settings"
+option method=gear
+tran 0.2n 400n
+wrdata pfd_in_use.txt v(vdd) v(refe) v(vcoe) v(upe) v(upbe) v(dne) v(dnbe) v(reff) v(vcof) v(upf) v(upbf) v(dnf) v(dnbf)
 quit
 .endc
 

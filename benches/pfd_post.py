@@ -181,7 +181,7 @@ def measure(folder):
 
     # Check slow clock edges at fine and at whole-circuit time steps
     count, low_max, high_min = 0, -np.inf, np.inf
-    for name in ("pfd_slow.txt", "pfd_coarse.txt", "pfd_trap.txt"):
+    for name in ("pfd_slow.txt", "pfd_coarse.txt", "pfd_in_use.txt"):
         slow = read_wrdata(os.path.join(folder, name), SLOW_VECTORS)
         part_count, part_low, part_high = slow_edges(slow, level)
         print(f"{name}: {part_count} spurious, settled low up to {part_low:.3f} V, "

@@ -110,7 +110,7 @@ def write_file(folder, name, waves, vectors):
 def write_waves(folder, waves, slow=None):
     write_file(folder, "pfd.txt", waves, pfd_post.VECTORS)
     slow = make_slow_waves() if slow is None else slow
-    for name in ("pfd_slow.txt", "pfd_coarse.txt", "pfd_trap.txt"):
+    for name in ("pfd_slow.txt", "pfd_coarse.txt", "pfd_in_use.txt"):
         write_file(folder, name, slow, pfd_post.SLOW_VECTORS)
 
 
