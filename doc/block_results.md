@@ -80,7 +80,7 @@ The delay of the RC branch moves only the falling edges of ref2x and the flip po
 
 ## Phase-frequency detector
 
-The pfd bench drives the PFD through kit buffers with the VCO leading by 1 ns and by 10 ns, with one reference edge missing, and with an extra reference edge while the VCO leads by 1.74 ns. Two more parts drive both clocks through weak inverters (about 0.6 ns edges) at the duty cycles of the doubler's and the VCO's corners (ref2x 36% and 60%, vco_out 55% and 45%) with the VCO 5% off frequency. Those two parts run at fine steps, at 1 ns steps with the configuration's integration, and at 1 ns steps with the trapezoidal rule at trtol 20.
+The pfd bench drives the PFD through kit buffers with the VCO leading by 1 ns and by 10 ns, with one reference edge missing, and with an extra reference edge while the VCO leads by 1.74 ns. Two more parts drive both clocks through weak inverters (about 0.6 ns edges) at the duty cycles of the doubler's and the VCO's corners (ref2x 36% and 60%, vco_out 55% and 45%) with the VCO 5% off frequency. Those two parts run at fine steps, at 1 ns steps with the configuration's integration, and at the whole circuit's settings (Gear, steps of up to 0.2 ns).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
