@@ -57,8 +57,10 @@ module pfd_model (
   end
 
   // Time out a DN pulse that no reference edge has met
+  // The tap fires at pfd_timeout_t, the measured end of the DN pulse, which already holds the
+  // delay from the tap to the reset, so the reset starts at once.
   always @(posedge tap) begin
-    if (tap === 1'b1 && hold === 1'b0 && dn_set && !up_set && !resetting) start_reset(delay_ns);
+    if (tap === 1'b1 && hold === 1'b0 && dn_set && !up_set && !resetting) start_reset(0.0);
   end
 
   // End the reset, clearing both outputs

@@ -15,6 +15,8 @@ module vco_model (
   import model_params::*;
 
   // vctrl(t) = base + slope (t - anchor) + decay exp(-(t - anchor) / tau)
+  // The filter publishes vctrl at the anchor, which already holds the decay term, so the base
+  // is vctrl less that term.
   real base;
   real slope;
   real decay;
@@ -159,7 +161,7 @@ module vco_model (
   task automatic follow_inputs();
     advance_to_now();
     anchor = now();
-    base = vctrl;
+    base = vctrl - vctrl_decay;
     slope = vctrl_slope;
     decay = vctrl_decay;
     tau = vctrl_tau > 0.0 ? vctrl_tau : 1.0;
