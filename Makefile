@@ -49,11 +49,14 @@ test: unit signoff
 unit: setup
 	python3 -m unittest discover -s tests -v
 
+# Run every configuration, even after one fails, and fail at the end if any did
 signoff: setup logic layout
-	@for config in $(CONFIGS); do \
+	@failed=""; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build spec

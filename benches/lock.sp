@@ -7,13 +7,13 @@ BPSK demodulator lock from power-up
 Vdata data 0 0
 .include $ROOT/circuits/core.sp
 .include $ROOT/benches/harness.inc
-.save v(xcore.ref2x) v(xcore.vco_out)
+.save v(xcore.ref2x) v(xcore.vco_out) v(xcore.hold) v(xcore.vmid) v(xcore.vctrl)
 
 .control
-* Edges at the PFD inputs, at the simulator's own time points
+* Edges at the PFD inputs and the held nodes, at the simulator's own time points
 set wr_singlescale
 set wr_vecnames
-wrdata lock.txt v(cal_done) v(xcore.ref2x) v(xcore.vco_out)
+wrdata lock.txt v(cal_done) v(xcore.ref2x) v(xcore.vco_out) v(xcore.hold) v(xcore.vmid) v(xcore.vctrl)
 quit
 .endc
 .end

@@ -11,6 +11,8 @@ import waveform  # noqa: E402
 LOCK_LIMIT = 2e-9
 LOCK_CYCLES = 32
 TARGET_PERIOD = 1 / 27.12e6
+TRAJECTORY_CYCLES = (1, 8, 16, 32, 64, 128, 256)
+PEAK_CYCLES = 300
 
 
 def phase_errors(reference_edges, vco_edges):
@@ -51,6 +53,34 @@ def first_cycle(reference_edges, vco_edges, start):
     return float(vco_edges[0] - nearest)
 
 
+def trajectory(reference_edges, vco_edges, start, cycles=TRAJECTORY_CYCLES, span=PEAK_CYCLES):
+    # Return the phase error at the given cycles after the close, and the peak
+    # Cycle 1 is the reference edge nearest the first VCO edge after start, as in first_cycle.
+    # The peak is the error of largest size from cycle 2 to cycle span, so that the ring's
+    # restart from rest does not stand for the loop's overshoot.
+    after = vco_edges[vco_edges > start]
+    if len(after) == 0 or len(reference_edges) == 0:
+        raise waveform.MeasureError("no VCO or reference edge after the close")
+    first = int(np.argmin(np.abs(reference_edges - after[0])))
+    reference_edges = reference_edges[first:]
+    if len(reference_edges) < span:
+        raise waveform.MeasureError(f"{len(reference_edges)} reference edges after the close, "
+                                    f"fewer than {span}")
+    errors = phase_errors(reference_edges[:span], vco_edges)
+    at = {cycle: float(errors[cycle - 1]) for cycle in cycles}
+    later = errors[1:]
+    return at, float(later[np.argmax(np.abs(later))])
+
+
+def close_offset(time, vmid, vctrl, hold, threshold, after):
+    # Return vmid - vctrl where hold first falls after the given time
+    falls = waveform.crossings(time, hold, threshold, "fall")
+    falls = falls[falls > after]
+    if len(falls) == 0:
+        raise waveform.MeasureError("hold never falls after cal_done")
+    return float(np.interp(falls[0], time, vmid) - np.interp(falls[0], time, vctrl))
+
+
 def close_error(vco_edges, start, skip=1, periods=4):
     # Return the frequency error of the first periods after the close, against 27.12 MHz
     vco_edges = vco_edges[vco_edges > start]
@@ -71,7 +101,8 @@ def level():
 def measure(folder):
     # Measure lock time and the settled phase error
     waves = waveform.read_wrdata(os.path.join(folder, "lock.txt"),
-                             ("v(cal_done)", "v(xcore.ref2x)", "v(xcore.vco_out)"))
+                                 ("v(cal_done)", "v(xcore.ref2x)", "v(xcore.vco_out)", "v(xcore.hold)",
+                                  "v(xcore.vmid)", "v(xcore.vctrl)"))
     time = waves["time"]
     threshold = level()
     done = waveform.crossings(time, waves["v(cal_done)"], threshold, "rise")
@@ -86,6 +117,13 @@ def measure(folder):
     waveform.emit("phase_error_ns", float(np.mean(settled)) * 1e9)
     waveform.emit("first_phase_error_ns", first_cycle(reference, vco, done[0]) * 1e9)
     waveform.emit("close_error_pct", close_error(vco, done[0]))
+    offset = close_offset(time, waves["v(xcore.vmid)"], waves["v(xcore.vctrl)"], waves["v(xcore.hold)"],
+                          threshold, done[0])
+    waveform.emit("close_offset_mv", offset * 1e3)
+    at, peak = trajectory(reference, vco, done[0])
+    for cycle, error in at.items():
+        waveform.emit(f"phase_c{cycle}_ns", error * 1e9)
+    waveform.emit("phase_peak_ns", peak * 1e9)
 
 
 if __name__ == "__main__":

@@ -19,16 +19,89 @@ from pfd_post import pulses  # noqa: E402
 TARGET_HZ = 27.12e6
 CODES = 32
 
-# Slot of the VCO table deck, as set by its parameters
+# Schedule of the VCO table runs
+# A sweep steps the codes of one half of the range, each with a window at vdd/2 after 300 ns
+# of settling. Every code step kicks the mirror's gate and summing nodes, and the period then
+# settles with a time constant near 70 ns whatever the bits switched, so a shorter wait does
+# not serve (design-failure note on the VCO trim settling). A gain run holds one code and steps
+# vctrl 100 mV either side after its window at vdd/2, and stops the ring early in its slot to
+# time the restart.
 SETTLE_CODE = 300e-9
 SETTLE_TUNE = 150e-9
 WINDOW = 200e-9
-SLOT = SETTLE_CODE + 3 * WINDOW + 2 * SETTLE_TUNE
 TUNE_STEP = 0.1
+MIDDLE_OFFSETS = (0.0,)
 TUNE_OFFSETS = (0.0, TUNE_STEP, -TUNE_STEP)
+STOP_START = 20e-9
+STOP_WIDTH = 147.5e-9
+SCHEDULE_EDGE = 200e-12
 FLAT_TOLERANCE = 2e-3
 RESOLUTION_LIMIT = 1e-3
 EDGE_GUARD = 1e-9
+
+
+class Slot:
+    def __init__(self, code, origin, settle, offsets, restart):
+        self.code = code
+        self.origin = origin
+        self.settle = settle
+        self.offsets = offsets
+        self.restart = restart
+
+    def window_start(self, index):
+        return self.origin + self.settle + index * (WINDOW + SETTLE_TUNE)
+
+    @property
+    def end(self):
+        return self.window_start(len(self.offsets) - 1) + WINDOW
+
+
+def sweep_slots(half):
+    # Codes 16 half to 16 half + 15, each with a window at vdd/2
+    slots = []
+    for index in range(16):
+        origin = slots[-1].end if slots else 0.0
+        slots.append(Slot(16 * half + index, origin, SETTLE_CODE, MIDDLE_OFFSETS, False))
+    return slots
+
+
+def gain_slots(code):
+    return [Slot(code, 0.0, SETTLE_CODE, TUNE_OFFSETS, True)]
+
+
+def pwl(points):
+    if len(points) == 1:
+        return f"dc {points[0][1]:.6g}"
+    return "pwl(" + " ".join(f"{t:.4e} {v:.6g}" for t, v in points) + ")"
+
+
+def write_schedule(path, slots, vdd):
+    # Write the trim, enable and control sources of the table deck for these slots
+    bits = {bit: [(0.0, vdd * ((slots[0].code >> bit) & 1))] for bit in range(5)}
+    control = [(0.0, vdd / 2 + slots[0].offsets[0])]
+    enable = [(0.0, vdd)]
+    for slot in slots:
+        for bit, points in bits.items():
+            level = vdd * ((slot.code >> bit) & 1)
+            if level != points[-1][1]:
+                points.extend([(slot.origin, points[-1][1]), (slot.origin + SCHEDULE_EDGE, level)])
+        for index, offset in enumerate(slot.offsets):
+            level = vdd / 2 + offset
+            if level != control[-1][1]:
+                change = slot.window_start(index) - (SETTLE_TUNE if index else slot.settle)
+                control.extend([(change, control[-1][1]), (change + SCHEDULE_EDGE, level)])
+        if slot.restart:
+            stop = slot.origin + STOP_START
+            enable.extend([(stop, vdd), (stop + SCHEDULE_EDGE, 0.0), (stop + STOP_WIDTH, 0.0),
+                           (stop + STOP_WIDTH + SCHEDULE_EDGE, vdd)])
+    with open(path, "w") as handle:
+        handle.write("* Stimulus of the VCO table run, written by benches/model.py\n")
+        handle.write(f".csparam sweep_end={slots[-1].end:.4e}\n")
+        for bit, points in bits.items():
+            handle.write(f"Vt{bit} trim_src{bit} 0 {pwl(points)}\n")
+        handle.write(f"Vctl vctl_src 0 {pwl(control)}\n")
+        handle.write(f"Ven en_src 0 {pwl(enable)}\n")
+
 
 VCO_VECTORS = ("v(vco_out)", "v(tap)", "v(vco_en)", "v(vctrl)", "v(vmid)", "v(carrier_out)",
                "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)")
@@ -63,13 +136,13 @@ def trim_code(waves, at, half):
     return code
 
 
-def vco_table(waves, codes=CODES, first_code=0):
-    # Frequency at every code and control voltage, restart delay and divider delay
+def vco_table(waves, slots):
+    # Frequency at every slot's code and control voltage, restart delay and divider delay
     time = waves["time"]
     vdd = 2 * float(np.median(waves["v(vmid)"]))
     half = vdd / 2
-    if time[-1] < codes * SLOT - 1e-9:
-        raise MeasureError(f"VCO record ends at {time[-1] * 1e6:.2f} us, short of {codes} slots")
+    if time[-1] < slots[-1].end - 1e-9:
+        raise MeasureError(f"VCO record ends at {time[-1] * 1e6:.2f} us, short of {len(slots)} slots")
     vco_rise = crossings(time, waves["v(vco_out)"], half, "rise")
     tap_rise = crossings(time, waves["v(tap)"], half, "rise")
     enable_rise = crossings(time, waves["v(vco_en)"], half, "rise")
@@ -80,30 +153,32 @@ def vco_table(waves, codes=CODES, first_code=0):
     taps = {}
     divider = []
     vmid = []
-    for slot in range(codes):
-        origin = slot * SLOT
-        code = trim_code(waves, origin + SETTLE_CODE, half)
-        if code != first_code + slot:
-            raise MeasureError(f"slot {slot} holds trim code {code}, expected {first_code + slot}")
+    for number, slot in enumerate(slots):
+        code = trim_code(waves, slot.window_start(0), half)
+        if code != slot.code:
+            raise MeasureError(f"slot {number} holds trim code {code}, expected {slot.code}")
 
         # Restart delay from the enable edge of this slot
-        enables = enable_rise[(enable_rise > origin) & (enable_rise < origin + SETTLE_CODE)]
-        if len(enables) != 1:
-            raise MeasureError(f"{len(enables)} vco_en rising edges in slot {slot}")
-        after = vco_rise[vco_rise > enables[0]]
-        if not len(after) or after[0] > origin + SETTLE_CODE:
-            raise MeasureError(f"no VCO edge after the restart in slot {slot}")
-        starts[code] = float(after[0] - enables[0])
+        if slot.restart:
+            enables = enable_rise[(enable_rise > slot.origin) & (enable_rise < slot.window_start(0))]
+            if len(enables) != 1:
+                raise MeasureError(f"{len(enables)} vco_en rising edges in slot {number}")
+            after = vco_rise[vco_rise > enables[0]]
+            if not len(after) or after[0] > slot.window_start(0):
+                raise MeasureError(f"no VCO edge after the restart in slot {number}")
+            starts[code] = float(after[0] - enables[0])
 
         points = []
-        for index, offset in enumerate(TUNE_OFFSETS):
-            begin = origin + SETTLE_CODE + index * (WINDOW + SETTLE_TUNE)
-            # Stop short of the slot's end, where the next code and vctrl step begin
+        for index, offset in enumerate(slot.offsets):
+            begin = slot.window_start(index)
+            # Stop short of the window's end, where the next code or vctrl step begins
             stop = begin + WINDOW - EDGE_GUARD
             mask = (time >= begin) & (time <= stop)
             level = waves["v(vctrl)"][mask]
             if not len(level) or np.ptp(level) > FLAT_TOLERANCE * 10:
-                raise MeasureError(f"vctrl not steady in slot {slot}, window {index}")
+                raise MeasureError(f"vctrl not steady in slot {number}, window {index}")
+            if abs(float(np.mean(level)) - half - offset) > FLAT_TOLERANCE * 10:
+                raise MeasureError(f"vctrl in slot {number}, window {index} is not vdd/2 {offset * 1e3:+.0f} mV")
             hertz, edges = window_frequency(vco_rise, begin, stop)
             points.append((float(np.mean(level)), hertz))
             vmid.append(float(np.mean(waves["v(vmid)"][mask])))
@@ -114,14 +189,14 @@ def vco_table(waves, codes=CODES, first_code=0):
                 for first, second in zip(edges[:-1], edges[1:]):
                     between = tap_rise[(tap_rise > first) & (tap_rise <= second)]
                     if len(between) != 1:
-                        raise MeasureError(f"{len(between)} tap edges in one period of slot {slot}")
+                        raise MeasureError(f"{len(between)} tap edges in one period of slot {number}")
                     phases.append((between[0] - first) / (second - first))
                 taps[code] = float(np.mean(phases))
                 for first, second in zip(edges[:-1], edges[1:]):
                     toggles = carrier[(carrier > first) & (carrier <= second)]
                     if len(toggles) != 1:
                         raise MeasureError(f"divider makes {len(toggles)} edges in one VCO period "
-                                           f"of slot {slot}")
+                                           f"of slot {number}")
                     divider.append(float(toggles[0] - first))
         points.sort()
         table[code] = points
@@ -133,6 +208,29 @@ def vco_table(waves, codes=CODES, first_code=0):
         "vmid": float(np.mean(vmid)),
         "vdd": vdd,
     }
+
+
+def gain_codes(middle):
+    # The code nearest 27.12 MHz at vmid and its neighbours, where the gain is measured
+    nearest = min(middle, key=lambda code: abs(middle[code] - TARGET_HZ))
+    return [code for code in (nearest - 1, nearest, nearest + 1) if code in middle]
+
+
+def full_table(middle, gains):
+    # Give every code three points: its frequency at vmid, shaped by the nearest measured gain
+    # middle maps code to (vctrl, hertz) at vmid, gains maps a measured code to its points.
+    if not gains:
+        raise MeasureError("no code has a measured gain")
+    table = {}
+    for code, (level, hertz) in middle.items():
+        source = min(gains, key=lambda measured: (abs(measured - code), measured))
+        points = gains[source]
+        volts = [v for v, _ in points]
+        if not volts[0] < level < volts[-1]:
+            raise MeasureError(f"vmid {level:.4f} V lies outside the gain run of code {source}")
+        anchor = float(np.interp(level, volts, [f for _, f in points]))
+        table[code] = [(v, hertz * f / anchor) for v, f in points]
+    return table
 
 
 # Doubler run
@@ -422,14 +520,16 @@ def write_params(path, values, table):
 
 
 # Block runs
-MODEL_FIGURES = ("lock_time_us", "prbs_errors", "trim_code", "close_error_pct", "first_phase_error_ns")
+TRAJECTORY = ("phase_c1_ns", "phase_c8_ns", "phase_c16_ns", "phase_c32_ns", "phase_c64_ns", "phase_c128_ns",
+              "phase_c256_ns", "phase_peak_ns")
+MODEL_FIGURES = ("lock_time_us", "prbs_errors", "trim_code", "close_error_pct", "first_phase_error_ns") + TRAJECTORY
 DATA_FIGURES = ("delay_rise_ns", "delay_fall_ns", "tau_ns", "slicer_high_v", "slicer_low_v", "xor_delay_ns")
 LOOP_FIGURES = ("vmid_open_v", "vctrl_held_v", "vmid_held_v", "pump_idle_current_a",
                 "pump_up_current_a", "pump_dn_current_a", "filter_r1_a_ohm", "filter_r1_b_ohm",
                 "filter_c1_f", "filter_c2_f")
 JOBS = (
-    ("vco_low", "model_vco.sp", ".param msb=0"),
-    ("vco_high", "model_vco.sp", ".param msb=1"),
+    ("vco_low", "model_vco.sp", sweep_slots(0)),
+    ("vco_high", "model_vco.sp", sweep_slots(1)),
     ("doubler", "model_doubler.sp", None),
     ("pfd", "model_pfd.sp", None),
     ("data_path", "data_path.sp", None),
@@ -445,35 +545,31 @@ def environment(name):
     return value
 
 
-def prepare_deck(source, target, header, netlist, setting=None):
+def prepare_deck(source, target, header, netlist):
     # Copy a deck with the corner's header and cells after its title line
     with open(source) as handle:
         lines = handle.read().splitlines()
     if not lines or not lines[0].strip():
         raise MeasureError(f"{source} has no title line")
     body = lines[1:]
-    if setting is not None:
-        name = setting.split("=")[0]
-        hits = [index for index, line in enumerate(body) if line.startswith(name + "=")]
-        if len(hits) != 1:
-            raise MeasureError(f"{source} has {len(hits)} lines {name}=")
-        body[hits[0]] = setting
     with open(target, "w") as handle:
         handle.write("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n")
 
 
-def run_decks(folder, header, netlist):
-    # Run every block deck, two ngspice processes at a time, each in its own folder
-    waiting = list(JOBS)
+def run_decks(folder, header, netlist, vdd, jobs=JOBS):
+    # Run block decks, two ngspice processes at a time, each in its own folder
+    waiting = list(jobs)
     running = {}
     cpu = {}
     failed = []
     while waiting or running:
         while waiting and len(running) < PARALLEL:
-            name, deck, setting = waiting.pop(0)
+            name, deck, slots = waiting.pop(0)
             place = os.path.join(folder, name)
             os.makedirs(place, exist_ok=True)
-            prepare_deck(os.path.join(BENCHES, deck), os.path.join(place, "run.sp"), header, netlist, setting)
+            prepare_deck(os.path.join(BENCHES, deck), os.path.join(place, "run.sp"), header, netlist)
+            if slots is not None:
+                write_schedule(os.path.join(place, "schedule.inc"), slots, vdd)
             log = open(os.path.join(place, "run.log"), "w")
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
                                        stderr=subprocess.STDOUT)
@@ -505,12 +601,26 @@ def log_text(folder, name):
         return handle.read()
 
 
-def collect(folder, vdd):
+def middle_table(folder):
+    # Read both halves of the sweep at vmid
+    halves = [vco_table(read_wrdata(os.path.join(folder, name, "model_vco.txt"), VCO_VECTORS), sweep_slots(half))
+              for half, name in enumerate(("vco_low", "vco_high"))]
+    points = {**halves[0]["table"], **halves[1]["table"]}
+    return halves, {code: points[code][0] for code in points}
+
+
+def gain_jobs(codes):
+    return [(f"vco_gain_{code}", "model_vco.sp", gain_slots(code)) for code in codes]
+
+
+def collect(folder, vdd, codes):
     # Turn the block runs into the model's parameters
-    halves = [vco_table(read_wrdata(os.path.join(folder, name, "model_vco.txt"), VCO_VECTORS), 16, first)
-              for name, first in (("vco_low", 0), ("vco_high", 16))]
-    table = {**halves[0]["table"], **halves[1]["table"]}
-    starts = {**halves[0]["start"], **halves[1]["start"]}
+    halves, at_middle = middle_table(folder)
+    runs = [vco_table(read_wrdata(os.path.join(folder, f"vco_gain_{code}", "model_vco.txt"), VCO_VECTORS),
+                      gain_slots(code))
+            for code in codes]
+    table = full_table(at_middle, {code: run["table"][code] for code, run in zip(codes, runs)})
+    starts = {code: run["start"][code] for code, run in zip(codes, runs)}
     taps = {**halves[0]["tap"], **halves[1]["tap"]}
     vmid = 0.5 * (halves[0]["vmid"] + halves[1]["vmid"])
     middle = {code: float(np.interp(vmid, [v for v, _ in table[code]], [f for _, f in table[code]]))
@@ -518,8 +628,11 @@ def collect(folder, vdd):
     nearest = min(middle, key=lambda code: abs(middle[code] - TARGET_HZ))
     print(f"model: VCO {middle[0] / 1e6:.3f} to {middle[31] / 1e6:.3f} MHz at vmid, "
           f"code {nearest} nearest 27.12 MHz at {middle[nearest] / 1e6:.4f} MHz", flush=True)
+    if nearest not in starts:
+        raise MeasureError(f"code {nearest} is nearest 27.12 MHz but has no gain run")
     print(f"model: restart delay {min(starts.values()) * 1e9:.2f} to {max(starts.values()) * 1e9:.2f} ns "
-          f"over the codes, {starts[nearest] * 1e9:.2f} ns at code {nearest}", flush=True)
+          f"at codes {', '.join(str(code) for code in codes)}, {starts[nearest] * 1e9:.2f} ns at code {nearest}",
+          flush=True)
 
     with open(os.path.join(folder, "doubler", "run.log")) as handle:
         match = re.search(r"flip_times = (\S+) (\S+) (\S+) (\S+)", handle.read())
@@ -543,6 +656,7 @@ def collect(folder, vdd):
         raise MeasureError("the two filter runs disagree on R1")
     print(f"model: precharge holds vctrl at {loop['vctrl_held_v']:.4f} V, open divider gives vmid "
           f"{loop['vmid_open_v']:.4f} V", flush=True)
+    close_offset = loop["vmid_held_v"] - loop["vctrl_held_v"]
     values = {
         "vdd": vdd,
         "vmid": vmid,
@@ -567,7 +681,7 @@ def collect(folder, vdd):
     }
     for name in ("delay_rise_ns", "delay_fall_ns"):
         print(f"model: data path {name} {data[name]:.2f}", flush=True)
-    return values, table, doubler["edges"]
+    return values, table, doubler["edges"], close_offset
 
 
 def run_model(params, folder):
@@ -602,18 +716,23 @@ def main():
         print(f"model: block runs at {environment('SIGNOFF_CORNER')}, {vdd} V, "
               f"{environment('SIGNOFF_TEMP')} C, two ngspice processes at a time:", flush=True)
         print("model:   VCO with the core's bias, mid-rail divider and loads, codes 0 to 31 at "
-              "vdd/2 and 100 mV either side, and its restart after vco_en (two runs of 14.6 us)", flush=True)
+              "vdd/2 (two runs of 8 us), then the code nearest 27.12 MHz and its neighbours at vdd/2 "
+              "and 100 mV either side, with the restart after vco_en (three runs of 1.2 us)", flush=True)
         print("model:   input buffer and doubler, clean carrier and flips at 0, 1, 20 and 30 ns (2.1 us)", flush=True)
         print("model:   PFD locked and with a missing reference edge (0.4 us)", flush=True)
         print("model:   data path with a flip each way (12.7 us)", flush=True)
         print("model:   pump currents at vmid, loop filter at 150 kHz, mid-rail (operating points)", flush=True)
+        started = time.time()
+        cpu = {} if options.measure_only else run_decks(folder, header, netlist, vdd)
+        _, at_middle = middle_table(folder)
+        codes = gain_codes({code: hertz for code, (_, hertz) in at_middle.items()})
+        print(f"model: gain runs at codes {', '.join(str(code) for code in codes)}", flush=True)
         if not options.measure_only:
-            started = time.time()
-            cpu = run_decks(folder, header, netlist)
+            cpu.update(run_decks(folder, header, netlist, vdd, gain_jobs(codes)))
             print(f"model: block runs took {sum(cpu.values()):.0f} s of CPU, "
                   f"{time.time() - started:.0f} s of wall time", flush=True)
 
-        values, table, transistor_edges = collect(folder, vdd)
+        values, table, transistor_edges, close_offset = collect(folder, vdd, codes)
         params = os.path.join(folder, "model_params.txt")
         write_params(params, values, table)
         print(f"model: wrote {params}", flush=True)
@@ -626,8 +745,8 @@ def main():
         model_edges = read_edge_list(os.path.join(model_folder, "model_doubler_edges.txt"))
 
         code = int(round(figures["trim_code"]))
-        if code not in table:
-            raise MeasureError(f"the model keeps trim code {code}")
+        if code not in codes:
+            raise MeasureError(f"the model keeps trim code {code}, whose gain was not measured")
         kv = kv_at(table[code], values["vmid"])
         pump = 0.5 * (values["pump_up_a"] + values["pump_dn_a"])
         margin, crossover = phase_margin(kv, pump, values["filter_r1_ohm"], values["filter_c1_f"],
@@ -637,6 +756,7 @@ def main():
         for name in MODEL_FIGURES:
             print(f"{name} = {figures[name]:.6g}", flush=True)
         print(f"phase_margin_deg = {margin:.4g}", flush=True)
+        print(f"close_offset_mv = {close_offset * 1e3:.4g}", flush=True)
         print(f"doubler_edge_diff_ns = {edge_difference(model_edges, transistor_edges) * 1e9:.4g}", flush=True)
     except MeasureError as error:
         print(f"model failed: {error}", file=sys.stderr, flush=True)

@@ -1,17 +1,9 @@
-VCO table for the model, every code at three control voltages
+VCO table for the model
 
-* Slot of one code: 300 ns to settle after the code changes, then 200 ns windows
-* at vdd/2, vdd/2 + 100 mV and vdd/2 - 100 mV, with 150 ns to settle after each step.
-* msb = 0 sweeps codes 0 to 15 and msb = 1 codes 16 to 31, so that two runs share the table.
-* The ring is stopped for two carrier cycles early in each slot to time its restart.
-.param settle_code=300n settle_tune=150n window=200n
-.param slot={settle_code + 3*window + 2*settle_tune}
-.param stop_start=20n stop_width=147.5n
-.param tune_step=0.1
+* The model bench writes schedule.inc beside this deck: the trim word, the enable and the
+* control voltage for a sweep of codes at vdd/2 or for one code at three control voltages.
 .param edge=200p
-.csparam slot={slot}
-.param msb=0
-.csparam sweep_end={16*slot}
+.include schedule.inc
 
 * Supplies
 Vdd vdd 0 {vdd}
@@ -24,22 +16,18 @@ Xbias vmid bias_ref bias_ref ib_vco ib_cp ib_buf vdd 0 bias
 Xcpd ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xbud ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Control voltage, stepped up and then down in every slot, through 1 kOhm
+* Control voltage through 1 kOhm
 * The loop filter is left off, so that each step settles in a few nanoseconds.
-Vctl_mid vctl_a 0 {vdd/2}
-Vctl_up vctl_b vctl_a pulse(0 {tune_step} {settle_code+window} {edge} {edge} {settle_tune+window} {slot})
-Vctl_dn vctl_src vctl_b pulse(0 {-tune_step} {settle_code+2*window+settle_tune} {edge} {edge} {settle_tune+window} {slot})
 Rctl vctl_src vctrl 1k
 
-* Trim word as a binary count, one code a slot
-Vt0 trim0 0 pulse(0 {vdd} {1*slot} {edge} {edge} {1*slot-edge} {2*slot})
-Vt1 trim1 0 pulse(0 {vdd} {2*slot} {edge} {edge} {2*slot-edge} {4*slot})
-Vt2 trim2 0 pulse(0 {vdd} {4*slot} {edge} {edge} {4*slot-edge} {8*slot})
-Vt3 trim3 0 pulse(0 {vdd} {8*slot} {edge} {edge} {8*slot-edge} {16*slot})
-Vt4 trim4 0 {msb*vdd}
+* Trim word through cell buffers
+Xtb0 trim_src0 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_1
+Xtb1 trim_src1 0 0 vdrv vdrv trim1 sky130_fd_sc_hd__buf_1
+Xtb2 trim_src2 0 0 vdrv vdrv trim2 sky130_fd_sc_hd__buf_1
+Xtb3 trim_src3 0 0 vdrv vdrv trim3 sky130_fd_sc_hd__buf_1
+Xtb4 trim_src4 0 0 vdrv vdrv trim4 sky130_fd_sc_hd__buf_1
 
 * Enable through a cell buffer, the strength of the retime output
-Ven en_src 0 pulse({vdd} 0 {stop_start} {edge} {edge} {stop_width} {slot})
 Xen en_src 0 0 vdrv vdrv vco_en sky130_fd_sc_hd__buf_1
 
 * VCO
@@ -68,9 +56,9 @@ set wr_vecnames
 option numdgt=7
 
 * Integrate with Gear, because the trapezoidal rule at 0.2 ns steps lost divider toggles at ff_hot
-option method=gear
+option klu method=gear
 save v(vco_out) v(tap) v(vco_en) v(vctrl) v(vmid) v(carrier_out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-echo "model_vco: sweeping 16 codes at three control voltages"
+echo "model_vco: the codes and control voltages of schedule.inc"
 tran 0.2n $&sweep_end
 wrdata model_vco.txt v(vco_out) v(tap) v(vco_en) v(vctrl) v(vmid) v(carrier_out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 quit

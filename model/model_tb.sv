@@ -12,6 +12,7 @@ module model_tb;
   localparam real BIT_RATE = 330e3;
   localparam real LOCK_LIMIT = 2e-9;
   localparam int LOCK_CYCLES = 32;
+  localparam int PEAK_CYCLES = 300;
   localparam int MAX_BITS = 2048;
   localparam int MAX_EDGES = 8192;
   localparam real PROBE_WINDOW_BEFORE = 150e-9;
@@ -132,6 +133,7 @@ module model_tb;
   logic probe_ref2x;
   real probe_offsets[4] = '{0.0, 1e-9, 20e-9, 30e-9};
   real probe_flips[4];
+  int trajectory_cycles[7] = '{1, 8, 16, 32, 64, 128, 256};
 
   carrier_source probe_source (.cin(probe_cin));
 
@@ -231,6 +233,37 @@ module model_tb;
     best = 1.0;
     for (int i = 0; i < reference_count; i++)
       if ((vco_edges[first] - reference_edges[i]) ** 2 < best ** 2) best = vco_edges[first] - reference_edges[i];
+    return best;
+  endfunction
+
+  // Phase error at cycle n after the close, cycle 1 being the reference edge nearest the
+  // first VCO edge after cal_done
+  function automatic real cycle_error(int n);
+    int first;
+    int index;
+    real best;
+    first = first_vco_edge();
+    if (first == vco_count) $fatal(1, "model: no VCO edge after cal_done");
+    index = 0;
+    best = 1.0;
+    for (int i = 0; i < reference_count; i++)
+      if ((vco_edges[first] - reference_edges[i]) ** 2 < best ** 2) begin
+        best = vco_edges[first] - reference_edges[i];
+        index = i;
+      end
+    if (index + n - 1 >= reference_count) $fatal(1, "model: fewer than %0d reference edges after the close", n);
+    return phase_error(reference_edges[index + n - 1]);
+  endfunction
+
+  // Error of largest size from cycle 2 to cycle PEAK_CYCLES, leaving out the ring's restart
+  function automatic real peak_error();
+    real error;
+    real best;
+    best = 0.0;
+    for (int n = 2; n <= PEAK_CYCLES; n++) begin
+      error = cycle_error(n);
+      if (error * error > best * best) best = error;
+    end
     return best;
   endfunction
 
@@ -385,6 +418,9 @@ module model_tb;
       $display("close_period_error_pct = %.4f", close_period_error());
     else $display("model: fewer than 6 VCO edges after cal_done");
     $display("first_phase_error_ns = %.4f", first_phase_error() * 1e9);
+    foreach (trajectory_cycles[i])
+      $display("phase_c%0d_ns = %.4f", trajectory_cycles[i], cycle_error(trajectory_cycles[i]) * 1e9);
+    $display("phase_peak_ns = %.4f", peak_error() * 1e9);
     $display("kv_mhz_per_v = %.3f", kv * 1e-6);
     $display("loop_bandwidth_khz = %.2f", loop_crossover / (2.0 * 3.14159265358979) * 1e-3);
     $display("loop_phase_margin_deg = %.2f", margin);

@@ -14,7 +14,8 @@ SOURCES = ["params.sv", "rc_schmitt.sv", "carrier_source.sv", "doubler.sv", "pfd
            "loop_filter.sv", "vco.sv", "divider.sv", "data_path.sv", "retime.sv", "model_tb.sv"]
 SEARCH = os.path.join(ROOT, "rtl", "cal_search.sv")
 FIGURES = ["trim_code", "cal_time_us", "lock_time_us", "close_error_pct", "close_period_error_pct",
-           "first_phase_error_ns", "prbs_errors", "prbs_bits"]
+           "first_phase_error_ns", "phase_c1_ns", "phase_c8_ns", "phase_c16_ns", "phase_c32_ns", "phase_c64_ns",
+           "phase_c128_ns", "phase_c256_ns", "phase_peak_ns", "prbs_errors", "prbs_bits"]
 EDGES = "model_doubler_edges.txt"
 RUN_LIMIT_S = 1200
 

@@ -90,6 +90,52 @@ class CloseTest(unittest.TestCase):
             lock_post.first_cycle(PERIOD * np.arange(5), np.array([]), 0.0)
 
 
+class TrajectoryTest(unittest.TestCase):
+    def test_known_cycles(self):
+        print("phase error at cycles 1, 8, 16, 32, 64, 128 and 256 after the close")
+        errors = 1e-12 * np.arange(400)
+        reference, vco = edges_with_errors(errors, start=100e-9)
+        at, _ = lock_post.trajectory(reference, vco, 100e-9 + PERIOD / 2)
+        for cycle in lock_post.TRAJECTORY_CYCLES:
+            self.assertAlmostEqual(at[cycle], cycle * 1e-12, delta=1e-16)
+
+    def test_peak_keeps_sign_in_both_orders(self):
+        print("peak -2.3 ns before +1.9 ns and after it")
+        for first, second in ((-2.3e-9, 1.9e-9), (1.9e-9, -2.3e-9)):
+            errors = np.full(400, 0.2e-9)
+            errors[40], errors[90] = first, second
+            reference, vco = edges_with_errors(errors)
+            _, peak = lock_post.trajectory(reference, vco, -1e-9)
+            self.assertAlmostEqual(peak, -2.3e-9, delta=1e-15)
+
+    def test_peak_leaves_out_the_first_cycle(self):
+        errors = np.full(400, 0.1e-9)
+        errors[0], errors[5] = 3e-9, -0.8e-9
+        reference, vco = edges_with_errors(errors)
+        at, peak = lock_post.trajectory(reference, vco, -1e-9)
+        self.assertAlmostEqual(at[1], 3e-9, delta=1e-15)
+        self.assertAlmostEqual(peak, -0.8e-9, delta=1e-15)
+
+    def test_short_record_fails(self):
+        reference, vco = edges_with_errors(np.zeros(250))
+        with self.assertRaises(waveform.MeasureError):
+            lock_post.trajectory(reference, vco, -1e-9)
+
+    def test_close_offset_sign(self):
+        print("vmid 2 mV above vctrl where hold falls, then below")
+        time = np.linspace(0, 1e-6, 1001)
+        hold = np.where(time < 0.5e-6, 1.8, 0.0)
+        vctrl = np.full_like(time, 0.9)
+        for step in (2e-3, -3e-3):
+            vmid = 0.9 + step + 0 * time
+            self.assertAlmostEqual(lock_post.close_offset(time, vmid, vctrl, hold, 0.9, 0.1e-6), step, delta=1e-12)
+
+    def test_close_offset_needs_a_fall(self):
+        time = np.linspace(0, 1e-6, 11)
+        with self.assertRaises(waveform.MeasureError):
+            lock_post.close_offset(time, time, time, np.full_like(time, 1.8), 0.9, 0.0)
+
+
 class MeasureTest(unittest.TestCase):
     def run_post(self, folder):
         environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.8")
@@ -99,14 +145,18 @@ class MeasureTest(unittest.TestCase):
     def test_waveform_file(self):
         print("lock time from a written record")
         with tempfile.TemporaryDirectory() as folder:
-            time = np.arange(0, 4e-6, 20e-12)
-            reference = 0.3e-6 + PERIOD * np.arange(100)
-            errors = np.where(np.arange(100) < 20, 6e-9, 0.5e-9)
+            time = np.arange(0, 12.5e-6, 20e-12)
+            reference = 0.3e-6 + PERIOD * np.arange(330)
+            errors = np.where(np.arange(330) < 20, 6e-9, 0.5e-9)
+            errors[100] = -1.5e-9
             helpers.write_wrdata(os.path.join(folder, "lock.txt"), {
                 "time": time,
                 "v(cal_done)": helpers.square(time, [0.5e-6]),
                 "v(xcore.ref2x)": helpers.pulses(time, reference, 10e-9),
                 "v(xcore.vco_out)": helpers.pulses(time, reference + errors, PERIOD / 2),
+                "v(xcore.hold)": 1.8 - helpers.square(time, [0.55e-6]),
+                "v(xcore.vmid)": np.full_like(time, 0.9),
+                "v(xcore.vctrl)": np.full_like(time, 0.8985),
             })
             result = self.run_post(folder)
             self.assertEqual(result.returncode, 0, result.stderr)
@@ -117,6 +167,10 @@ class MeasureTest(unittest.TestCase):
             self.assertAlmostEqual(float(figures["phase_error_ns"]), 0.5, places=2)
             self.assertAlmostEqual(float(figures["first_phase_error_ns"]), 6.0, places=2)
             self.assertAlmostEqual(float(figures["close_error_pct"]), 0.0, places=2)
+            self.assertAlmostEqual(float(figures["close_offset_mv"]), 1.5, places=3)
+            self.assertAlmostEqual(float(figures["phase_c1_ns"]), 6.0, places=2)
+            self.assertAlmostEqual(float(figures["phase_c32_ns"]), 0.5, places=2)
+            self.assertAlmostEqual(float(figures["phase_peak_ns"]), 6.0, places=2)
 
     def test_missing_and_garbled_input_fail(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -72,37 +72,35 @@ class FitTest(unittest.TestCase):
 class VcoTableTest(unittest.TestCase):
 
     @staticmethod
-    def record(codes=2, rates=None):
-        # A VCO whose frequency follows the code and the control step of each window
+    def record(slots, rates=None, step=0.05e-9):
+        # A VCO whose frequency follows the code and the control offset of each window
         rates = rates or (lambda code, offset: 20e6 + 1e6 * code + 17e6 * offset)
-        step = 0.05e-9
-        time = np.arange(0, codes * bench.SLOT + 1e-9, step)
+        time = np.arange(0, slots[-1].end + 1e-9, step)
         vctrl = np.full_like(time, VDD / 2)
         hertz = np.zeros_like(time)
         enable = np.full_like(time, VDD)
         bits = {name: np.zeros_like(time) for name in bench.TRIM_BITS}
-        for slot in range(codes):
-            origin = slot * bench.SLOT
-            inside = (time >= origin) & (time < origin + bench.SLOT)
+        for number, slot in enumerate(slots):
+            stop = slots[number + 1].origin if number + 1 < len(slots) else time[-1] + 1
+            inside = (time >= slot.origin) & (time < stop)
             for bit, name in enumerate(reversed(bench.TRIM_BITS)):
-                bits[name][inside] = VDD * ((slot >> bit) & 1)
-            enable[(time > origin + 20e-9) & (time < origin + 167.5e-9)] = 0
-            for index, offset in enumerate(bench.TUNE_OFFSETS):
-                begin = origin + bench.SETTLE_CODE + index * (bench.WINDOW + bench.SETTLE_TUNE)
-                window = (time >= begin - bench.SETTLE_TUNE / 2) & (time < begin + bench.WINDOW + bench.SETTLE_TUNE / 2)
-                if index == 0:
-                    window = inside & (time < begin + bench.WINDOW + bench.SETTLE_TUNE / 2)
+                bits[name][inside] = VDD * ((slot.code >> bit) & 1)
+            for index, offset in enumerate(slot.offsets):
+                begin = slot.window_start(index) - (bench.SETTLE_TUNE if index else slot.settle)
+                window = (time >= begin) & (time < stop)
                 vctrl[window] = VDD / 2 + offset
-                hertz[window] = rates(slot, offset)
+                hertz[window] = rates(slot.code, offset)
+            if slot.restart:
+                enable[(time > slot.origin + 20e-9) & (time < slot.origin + 167.5e-9)] = 0
         hertz[enable < VDD / 2] = 0
         phase = np.cumsum(hertz) * step
         restart = np.zeros_like(time)
-        for slot in range(codes):
-            # Restart each ring 20 ns after its enable, as a fresh phase
-            origin = slot * bench.SLOT
-            start = origin + 167.5e-9 + 20e-9
-            phase[time >= start] -= phase[np.searchsorted(time, start)] - 0.5
-            restart[(time >= origin + 20e-9) & (time < start)] = 1
+        for slot in slots:
+            if slot.restart:
+                # Restart the ring 20 ns after its enable, as a fresh phase
+                start = slot.origin + 167.5e-9 + 20e-9
+                phase[time >= start] -= phase[np.searchsorted(time, start)] - 0.5
+                restart[(time >= slot.origin + 20e-9) & (time < start)] = 1
         fraction = phase % 1.0
         out = np.where(fraction >= 0.5, VDD, 0.0)
         out[restart > 0] = 0
@@ -115,29 +113,99 @@ class VcoTableTest(unittest.TestCase):
         waves.update(bits)
         return waves
 
-    def test_known_table(self):
-        print("model bench: VCO table from a synthetic ring", flush=True)
-        result = bench.vco_table(self.record(), codes=2)
-        for code in (0, 1):
-            points = result["table"][code]
-            self.assertEqual([round(v - VDD / 2, 3) for v, _ in points], [-0.1, 0.0, 0.1])
-            for vctrl, hertz in points:
-                expected = 20e6 + 1e6 * code + 17e6 * (vctrl - VDD / 2)
-                self.assertAlmostEqual(hertz / expected, 1, delta=5e-4)
-            self.assertAlmostEqual(result["start"][code], 20e-9, delta=0.5e-9)
+    def test_gain_slot(self):
+        print("model bench: VCO gain from a synthetic ring at one code", flush=True)
+        slots = bench.gain_slots(9)
+        result = bench.vco_table(self.record(slots), slots)
+        points = result["table"][9]
+        self.assertEqual([round(v - VDD / 2, 3) for v, _ in points], [-0.1, 0.0, 0.1])
+        for vctrl, hertz in points:
+            expected = 20e6 + 9e6 + 17e6 * (vctrl - VDD / 2)
+            self.assertAlmostEqual(hertz / expected, 1, delta=5e-4)
+        self.assertAlmostEqual(result["start"][9], 20e-9, delta=0.5e-9)
         self.assertAlmostEqual(result["divider_delay"], 0.2e-9, delta=0.06e-9)
 
+    def test_sweep_at_vmid(self):
+        print("model bench: VCO table at vmid from a synthetic sweep", flush=True)
+        slots = bench.sweep_slots(1)
+        self.assertEqual([slot.code for slot in slots], list(range(16, 32)))
+        self.assertAlmostEqual(slots[-1].end, 16 * (bench.SETTLE_CODE + bench.WINDOW))
+        result = bench.vco_table(self.record(slots, step=0.1e-9), slots)
+        for code in range(16, 32):
+            (vctrl, hertz), = result["table"][code]
+            self.assertAlmostEqual(vctrl, VDD / 2, delta=1e-9)
+            self.assertAlmostEqual(hertz / (20e6 + 1e6 * code), 1, delta=5e-4)
+        self.assertEqual(result["start"], {})
+
+    def test_schedule_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "schedule.inc")
+            bench.write_schedule(path, bench.gain_slots(5), VDD)
+            with open(path) as handle:
+                text = handle.read()
+        self.assertIn("Vt0 trim_src0 0 dc 1.8", text)
+        self.assertIn("Vt1 trim_src1 0 dc 0", text)
+        self.assertIn("Vt2 trim_src2 0 dc 1.8", text)
+        self.assertIn("sweep_end=1.2000e-06", text)
+        self.assertIn("5.0000e-07 0.9 5.0020e-07 1", text)
+
     def test_code_out_of_order(self):
-        waves = self.record()
+        slots = bench.gain_slots(9)
+        waves = self.record(slots)
         waves["v(trim0)"] = VDD - waves["v(trim0)"]
         with self.assertRaises(MeasureError):
-            bench.vco_table(waves, codes=2)
+            bench.vco_table(waves, slots)
 
     def test_short_record(self):
-        waves = self.record()
-        keep = waves["time"] < bench.SLOT * 1.5
+        slots = bench.gain_slots(9)
+        waves = self.record(slots)
+        keep = waves["time"] < 0.8e-6
         with self.assertRaises(MeasureError):
-            bench.vco_table({name: value[keep] for name, value in waves.items()}, codes=2)
+            bench.vco_table({name: value[keep] for name, value in waves.items()}, slots)
+
+    def test_control_step_missing(self):
+        slots = bench.gain_slots(9)
+        waves = self.record(slots)
+        waves["v(vctrl)"] = np.full_like(waves["time"], VDD / 2)
+        with self.assertRaises(MeasureError):
+            bench.vco_table(waves, slots)
+
+
+class FullTableTest(unittest.TestCase):
+
+    def test_gain_codes_around_the_nearest(self):
+        middle = {code: 20e6 + 1e6 * code for code in range(32)}
+        self.assertEqual(bench.gain_codes(middle), [6, 7, 8])
+        self.assertEqual(bench.gain_codes({code: 30e6 + 1e6 * code for code in range(32)}), [0, 1])
+        self.assertEqual(bench.gain_codes({code: 1e6 * code for code in range(32)}), [26, 27, 28])
+
+    def test_shape_from_the_nearest_measured_code(self):
+        print("model bench: codes at vmid shaped by the gain of the nearest measured code", flush=True)
+        middle = {code: (0.9, 20e6 + 1e6 * code) for code in range(32)}
+        gains = {7: [(0.8, 24e6), (0.9, 27e6), (1.0, 30e6)], 8: [(0.8, 26e6), (0.9, 28e6), (1.0, 30e6)]}
+        table = bench.full_table(middle, gains)
+        self.assertEqual(sorted(table), list(range(32)))
+        self.assertEqual([f for _, f in table[7]], [24e6, 27e6, 30e6])
+        low = table[0]
+        self.assertAlmostEqual(low[1][1], 20e6)
+        self.assertAlmostEqual(low[0][1] / low[1][1], 24 / 27)
+        high = table[31]
+        self.assertAlmostEqual(high[1][1], 51e6)
+        self.assertAlmostEqual(high[2][1] / high[1][1], 30 / 28)
+
+    def test_tie_takes_the_lower_code(self):
+        middle = {5: (0.9, 25e6)}
+        gains = {4: [(0.8, 20e6), (0.9, 25e6), (1.0, 30e6)], 6: [(0.8, 24e6), (0.9, 25e6), (1.0, 26e6)]}
+        self.assertAlmostEqual(bench.full_table(middle, gains)[5][0][1], 20e6)
+        gains = {6: gains[4], 4: gains[6]}
+        self.assertAlmostEqual(bench.full_table(middle, gains)[5][0][1], 24e6)
+
+    def test_no_gain_or_vmid_outside_fails(self):
+        middle = {0: (0.9, 20e6)}
+        with self.assertRaises(MeasureError):
+            bench.full_table(middle, {})
+        with self.assertRaises(MeasureError):
+            bench.full_table({0: (1.2, 20e6)}, {0: [(0.8, 1e6), (0.9, 2e6), (1.0, 3e6)]})
 
 
 class EdgeListTest(unittest.TestCase):
