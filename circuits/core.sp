@@ -16,7 +16,7 @@ xvco vctrl vmid trim4 trim3 trim2 trim1 trim0 vco_en ib_vco vco_out tap vdd vss 
 xdivider vco_out carrier_out vdd vss divider
 
 * References
-xbias vmid bias_ref bias_ref ib_vco ib_cp ib_buf vdd vss bias
+xbias bias_ref bias_ref ib_vco ib_cp ib_buf vdd vss bias
 xmidrail hold vmid vctrl c1top vdd vss midrail
 
 * Data
