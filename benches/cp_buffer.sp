@@ -1,33 +1,30 @@
 * Charge-pump buffer bench: loop gain over the control range and pump currents
 
-* supplies
+* supplies, the pump and buffer on their own source
 Vdd vdd 0 {vdd}
 Vsup vdd vdda 0
+.csparam supply = {vdd}
 
-* buffer with its loop opened for ac only, pump idle as its load
-Vctl vctl 0 dc 0.9
-Xbuf vctl vbuf vfb ibb vdda 0 cp_buffer
+* bias block feeding the pump and the buffer
+* Its VCO sink goes straight to vdd, because no VCO is needed here.
+Xbias bias_ref bias_ref vdd ib_cp ib_buf vdd 0 bias
+
+* control voltage held for the sweeps, through an ammeter
+Vhold hold 0 dc 0.9
+Vmeter hold vctl 0
+
+* buffer with its loop opened for ac only
+Xbuf vctl vbuf vfb ib_buf vdda 0 cp_buffer
 Lbreak vbuf vfb 1G
 Cbreak vfb vinject 1
 Vinject vinject 0 dc 0 ac 1
-Xcp 0 vdd 0 vdd vctl vbuf ibc vdda 0 charge_pump
-Ibb ibb 0 2.5u
-Ibc ibc 0 2.5u
 
-* pump with up held on, into a held control voltage
-Vhold hold 0 0.9
-Vmu hold vup 0
-Xbu vup bufu bufu ibbu vdd 0 cp_buffer
-Xcu vdd 0 0 vdd vup bufu ibcu vdd 0 charge_pump
-Ibbu ibbu 0 2.5u
-Ibcu ibcu 0 2.5u
-
-* pump with down held on
-Vmd hold vdn 0
-Xbd vdn bufd bufd ibbd vdd 0 cp_buffer
-Xcd 0 vdd vdd 0 vdn bufd ibcd vdd 0 charge_pump
-Ibbd ibbd 0 2.5u
-Ibcd ibcd 0 2.5u
+* pump, idle at first, its switches set by static levels
+Vup up 0 dc 0
+Vupb upb 0 dc {vdd}
+Vdn dn 0 dc 0
+Vdnb dnb 0 dc {vdd}
+Xcp up upb dn dnb vctl vbuf ib_cp vdda 0 charge_pump
 
 .control
 set num_threads=1
@@ -40,7 +37,7 @@ echo "idd_ua = $&idd_ua"
 echo "offset_mv = $&offset_mv"
 
 * Loop gain is the return ratio at the feedback input
-alter vctl dc=0.6
+alter vhold dc=0.6
 ac dec 40 10 1g
 let loop = -v(vbuf) / v(vfb)
 let loopdb = db(loop)
@@ -49,7 +46,7 @@ meas ac ugf_low when loopdb=0
 meas ac pm_low_deg find margin when loopdb=0
 meas ac gain_low_db find loopdb at=10
 
-alter vctl dc=0.9
+alter vhold dc=0.9
 ac dec 40 10 1g
 let loop = -v(vbuf) / v(vfb)
 let loopdb = db(loop)
@@ -58,7 +55,7 @@ meas ac ugf_mid when loopdb=0
 meas ac pm_mid_deg find margin when loopdb=0
 meas ac gain_mid_db find loopdb at=10
 
-alter vctl dc=1.2
+alter vhold dc=1.2
 ac dec 40 10 1g
 let loop = -v(vbuf) / v(vfb)
 let loopdb = db(loop)
@@ -87,15 +84,26 @@ let gains[2] = ac3.gain_high_db
 let dc_gain_db = vecmin(gains)
 echo "dc_gain_db = $&dc_gain_db"
 
-* sweep the held control voltage for the pump currents
+* sweep the held control voltage with up on, then with down on
+* Both currents come from the one pump, whose up source and down sink mirror the same diode as in the core.
+alter vup dc=$&supply
+alter vupb dc=0
 dc vhold 0.6 1.2 0.3
-let iup = -i(vmu) * 1e6
-let idn = i(vmd) * 1e6
-let mismatch = 100 * abs(iup - idn) / ((iup + idn) / 2)
+set upplot = $curplot
+let iup = -i(vmeter) * 1e6
+
+alter vup dc=0
+alter vupb dc=$&supply
+alter vdn dc=$&supply
+alter vdnb dc=0
+dc vhold 0.6 1.2 0.3
+let idn = i(vmeter) * 1e6
+
+let mismatch = 100 * abs({$upplot}.iup - idn) / (({$upplot}.iup + idn) / 2)
 let mismatch_pct = vecmax(mismatch)
-let iup_ua = iup[1]
+let iup_ua = {$upplot}.iup[1]
 let idn_ua = idn[1]
-print iup idn
+print {$upplot}.iup idn
 echo "iup_ua = $&iup_ua"
 echo "idn_ua = $&idn_ua"
 echo "mismatch_pct = $&mismatch_pct"

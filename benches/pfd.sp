@@ -22,6 +22,21 @@ Vdrv vdrv 0 {vdd}
 Vhold hold_src 0 pulse({vdd} 0 {thold} {tedge} {tedge} 1 2)
 Xbhold hold_src 0 0 vdrv vdrv hold sky130_fd_sc_hd__buf_2
 
+* Each part's outputs drive a charge pump with its own bias, buffer and loop filter
+* The filter's far node is held at mid-rail, so that vctrl sees R1 and C2. The bias block's
+* VCO sink goes to vdd, and the caps are the core's estimated wire loads.
+.subckt pump_load up upb dn dnb vdd vss
+Xbias bias_ref bias_ref vdd ib_cp ib_buf vdd vss bias
+Xbuffer vctrl vbuf vbuf ib_buf vdd vss cp_buffer
+Xpump up upb dn dnb vctrl vbuf ib_cp vdd vss charge_pump
+Xfilter vctrl c1top vss loop_filter
+Vfar c1top vss {vdd/2}
+Cw_up up vss 2f
+Cw_upb upb vss 2f
+Cw_dn dn vss 2f
+Cw_dnb dnb vss 2f
+.ends pump_load
+
 * part a, VCO leading by 1 ns
 Vrefa refa_src 0 pulse(0 {vdd} {tref} {tedge} {tedge} {T/2} {T})
 Vvcoa vcoa_src 0 pulse(0 {vdd} {tref-1n} {tedge} {tedge} {T/2} {T})
@@ -30,10 +45,7 @@ Xbrefa refa_src 0 0 vdrv vdrv refa sky130_fd_sc_hd__buf_2
 Xbvcoa vcoa_src 0 0 vdrv vdrv vcoa sky130_fd_sc_hd__buf_2
 Xbtapa tapa_src 0 0 vdrv vdrv tapa sky130_fd_sc_hd__buf_2
 Xa refa vcoa tapa hold upa upba dna dnba vdda 0 pfd
-Cupa upa 0 5f
-Cupba upba 0 5f
-Cdna dna 0 5f
-Cdnba dnba 0 5f
+Xloada upa upba dna dnba vdd 0 pump_load
 
 * part b, VCO leading by 10 ns
 Vrefb refb_src 0 pulse(0 {vdd} {tref} {tedge} {tedge} {T/2} {T})
@@ -43,10 +55,7 @@ Xbrefb refb_src 0 0 vdrv vdrv refb sky130_fd_sc_hd__buf_2
 Xbvcob vcob_src 0 0 vdrv vdrv vcob sky130_fd_sc_hd__buf_2
 Xbtapb tapb_src 0 0 vdrv vdrv tapb sky130_fd_sc_hd__buf_2
 Xb refb vcob tapb hold upb_ upbb dnb_ dnbb vddb 0 pfd
-Cupb upb_ 0 5f
-Cupbb upbb 0 5f
-Cdnb dnb_ 0 5f
-Cdnbb dnbb 0 5f
+Xloadb upb_ upbb dnb_ dnbb vdd 0 pump_load
 
 * part c, VCO leading by 1 ns with one reference pulse cancelled
 Vrefc refc_src refc_cut pulse(0 {vdd} {tref} {tedge} {tedge} {T/2} {T})
@@ -56,11 +65,8 @@ Vtapc tapc_src 0 pulse(0 {vdd} {tref-1n-0.2*T} {tedge} {tedge} {T/2} {T})
 Xbrefc refc_src 0 0 vdrv vdrv refc sky130_fd_sc_hd__buf_2
 Xbvcoc vcoc_src 0 0 vdrv vdrv vcoc sky130_fd_sc_hd__buf_2
 Xbtapc tapc_src 0 0 vdrv vdrv tapc sky130_fd_sc_hd__buf_2
-Xc refc vcoc tapc hold upc dnc_b_unused dnc dnbc vddc 0 pfd
-Cupc upc 0 5f
-Cupbc dnc_b_unused 0 5f
-Cdnc dnc 0 5f
-Cdnbc dnbc 0 5f
+Xc refc vcoc tapc hold upc upbc dnc dnbc vddc 0 pfd
+Xloadc upc upbc dnc dnbc vdd 0 pump_load
 
 * part d, VCO leading by 1.74 ns with one extra reference pulse 12 ns before a normal edge
 Vrefd refd_src refd_add pulse(0 {vdd} {tref} {tedge} {tedge} {T/2} {T})
@@ -71,10 +77,7 @@ Xbrefd refd_src 0 0 vdrv vdrv refd sky130_fd_sc_hd__buf_2
 Xbvcod vcod_src 0 0 vdrv vdrv vcod sky130_fd_sc_hd__buf_2
 Xbtapd tapd_src 0 0 vdrv vdrv tapd sky130_fd_sc_hd__buf_2
 Xd refd vcod tapd hold upd upbd dnd dnbd vddd 0 pfd
-Cupd upd 0 5f
-Cupbd upbd 0 5f
-Cdnd dnd 0 5f
-Cdnbd dnbd 0 5f
+Xloadd upd upbd dnd dnbd vdd 0 pump_load
 
 * Slow clock edges from a weak inverter, about 0.6 ns from 10 to 90%
 .subckt slow in out vdd
@@ -91,10 +94,7 @@ Xsrefe refe_src refe vdrv slow
 Xsvcoe vcoe_src vcoe vdrv slow
 Xstape tape_src tape vdrv slow
 Xe refe vcoe tape hold upe upbe dne dnbe vdd 0 pfd
-Cupe upe 0 5f
-Cupbe upbe 0 5f
-Cdne dne 0 5f
-Cdnbe dnbe 0 5f
+Xloade upe upbe dne dnbe vdd 0 pump_load
 
 * part f, slow edges, ref2x at 60% and vco_out at 45%, the VCO 5% fast and lagging by 8 ns at first
 Vreff reff_src 0 pulse({vdd} 0 {tref} {tedge} {tedge} {0.6*T} {T})
@@ -104,10 +104,7 @@ Xsreff reff_src reff vdrv slow
 Xsvcof vcof_src vcof vdrv slow
 Xstapf tapf_src tapf vdrv slow
 Xf reff vcof tapf hold upf upbf dnf dnbf vdd 0 pfd
-Cupf upf 0 5f
-Cupbf upbf 0 5f
-Cdnf dnf 0 5f
-Cdnbf dnbf 0 5f
+Xloadf upf upbf dnf dnbf vdd 0 pump_load
 
 .control
 set num_threads=1

@@ -8,19 +8,21 @@
 * Supplies, the DUT on its own source
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
-Vmid vmid 0 {vdd/2}
 
-* Control voltage, vmid then +100 mV then -100 mV
-Vctl vctrl 0 pwl(0 {vdd/2} 500n {vdd/2} 501n {vdd/2+0.1*tune} 800n {vdd/2+0.1*tune}
-+ 801n {vdd/2-0.1*tune} 1100n {vdd/2-0.1*tune})
+* Control source, vmid then +100 mV then -100 mV, onto vtune
+* Each step lasts 800 ns, so that vctrl settles behind a loop filter too.
+.param step_time = 800n
+.csparam tune_end = {500n + 2*step_time}
+Vctl vtune 0 pwl(0 {vdd/2} 500n {vdd/2} 501n {vdd/2+0.1*tune} {500n+step_time} {vdd/2+0.1*tune}
++ {501n+step_time} {vdd/2-0.1*tune} {500n+2*step_time} {vdd/2-0.1*tune})
 
-* Trim word, one code each slot, with 200 ps edges
+* Trim word onto word4 to word0, one code each slot, with 200 ps edges
 * The slot leaves 300 ns to settle, because the switched units kick the mirror's gate node,
 * which recovers slowly with the drawn wiring on it.
 .param slot = 600n
 .csparam slot = {slot}
 .csparam sweep_end = {32*slot}
-Vt0 trim0 0 pwl(0 {vdd*bit(pick(0),0)} {1*slot} {vdd*bit(pick(0),0)} {1*slot+0.2n} {vdd*bit(pick(1),0)} {2*slot} {vdd*bit(pick(1),0)}
+Vt0 word0 0 pwl(0 {vdd*bit(pick(0),0)} {1*slot} {vdd*bit(pick(0),0)} {1*slot+0.2n} {vdd*bit(pick(1),0)} {2*slot} {vdd*bit(pick(1),0)}
 + {2*slot+0.2n} {vdd*bit(pick(2),0)} {3*slot} {vdd*bit(pick(2),0)} {3*slot+0.2n} {vdd*bit(pick(3),0)} {4*slot} {vdd*bit(pick(3),0)}
 + {4*slot+0.2n} {vdd*bit(pick(4),0)} {5*slot} {vdd*bit(pick(4),0)} {5*slot+0.2n} {vdd*bit(pick(5),0)} {6*slot} {vdd*bit(pick(5),0)}
 + {6*slot+0.2n} {vdd*bit(pick(6),0)} {7*slot} {vdd*bit(pick(6),0)} {7*slot+0.2n} {vdd*bit(pick(7),0)} {8*slot} {vdd*bit(pick(7),0)}
@@ -36,7 +38,7 @@ Vt0 trim0 0 pwl(0 {vdd*bit(pick(0),0)} {1*slot} {vdd*bit(pick(0),0)} {1*slot+0.2
 + {26*slot+0.2n} {vdd*bit(pick(26),0)} {27*slot} {vdd*bit(pick(26),0)} {27*slot+0.2n} {vdd*bit(pick(27),0)} {28*slot} {vdd*bit(pick(27),0)}
 + {28*slot+0.2n} {vdd*bit(pick(28),0)} {29*slot} {vdd*bit(pick(28),0)} {29*slot+0.2n} {vdd*bit(pick(29),0)} {30*slot} {vdd*bit(pick(29),0)}
 + {30*slot+0.2n} {vdd*bit(pick(30),0)} {31*slot} {vdd*bit(pick(30),0)} {31*slot+0.2n} {vdd*bit(pick(31),0)} {32*slot} {vdd*bit(pick(31),0)})
-Vt1 trim1 0 pwl(0 {vdd*bit(pick(0),1)} {1*slot} {vdd*bit(pick(0),1)} {1*slot+0.2n} {vdd*bit(pick(1),1)} {2*slot} {vdd*bit(pick(1),1)}
+Vt1 word1 0 pwl(0 {vdd*bit(pick(0),1)} {1*slot} {vdd*bit(pick(0),1)} {1*slot+0.2n} {vdd*bit(pick(1),1)} {2*slot} {vdd*bit(pick(1),1)}
 + {2*slot+0.2n} {vdd*bit(pick(2),1)} {3*slot} {vdd*bit(pick(2),1)} {3*slot+0.2n} {vdd*bit(pick(3),1)} {4*slot} {vdd*bit(pick(3),1)}
 + {4*slot+0.2n} {vdd*bit(pick(4),1)} {5*slot} {vdd*bit(pick(4),1)} {5*slot+0.2n} {vdd*bit(pick(5),1)} {6*slot} {vdd*bit(pick(5),1)}
 + {6*slot+0.2n} {vdd*bit(pick(6),1)} {7*slot} {vdd*bit(pick(6),1)} {7*slot+0.2n} {vdd*bit(pick(7),1)} {8*slot} {vdd*bit(pick(7),1)}
@@ -52,7 +54,7 @@ Vt1 trim1 0 pwl(0 {vdd*bit(pick(0),1)} {1*slot} {vdd*bit(pick(0),1)} {1*slot+0.2
 + {26*slot+0.2n} {vdd*bit(pick(26),1)} {27*slot} {vdd*bit(pick(26),1)} {27*slot+0.2n} {vdd*bit(pick(27),1)} {28*slot} {vdd*bit(pick(27),1)}
 + {28*slot+0.2n} {vdd*bit(pick(28),1)} {29*slot} {vdd*bit(pick(28),1)} {29*slot+0.2n} {vdd*bit(pick(29),1)} {30*slot} {vdd*bit(pick(29),1)}
 + {30*slot+0.2n} {vdd*bit(pick(30),1)} {31*slot} {vdd*bit(pick(30),1)} {31*slot+0.2n} {vdd*bit(pick(31),1)} {32*slot} {vdd*bit(pick(31),1)})
-Vt2 trim2 0 pwl(0 {vdd*bit(pick(0),2)} {1*slot} {vdd*bit(pick(0),2)} {1*slot+0.2n} {vdd*bit(pick(1),2)} {2*slot} {vdd*bit(pick(1),2)}
+Vt2 word2 0 pwl(0 {vdd*bit(pick(0),2)} {1*slot} {vdd*bit(pick(0),2)} {1*slot+0.2n} {vdd*bit(pick(1),2)} {2*slot} {vdd*bit(pick(1),2)}
 + {2*slot+0.2n} {vdd*bit(pick(2),2)} {3*slot} {vdd*bit(pick(2),2)} {3*slot+0.2n} {vdd*bit(pick(3),2)} {4*slot} {vdd*bit(pick(3),2)}
 + {4*slot+0.2n} {vdd*bit(pick(4),2)} {5*slot} {vdd*bit(pick(4),2)} {5*slot+0.2n} {vdd*bit(pick(5),2)} {6*slot} {vdd*bit(pick(5),2)}
 + {6*slot+0.2n} {vdd*bit(pick(6),2)} {7*slot} {vdd*bit(pick(6),2)} {7*slot+0.2n} {vdd*bit(pick(7),2)} {8*slot} {vdd*bit(pick(7),2)}
@@ -68,7 +70,7 @@ Vt2 trim2 0 pwl(0 {vdd*bit(pick(0),2)} {1*slot} {vdd*bit(pick(0),2)} {1*slot+0.2
 + {26*slot+0.2n} {vdd*bit(pick(26),2)} {27*slot} {vdd*bit(pick(26),2)} {27*slot+0.2n} {vdd*bit(pick(27),2)} {28*slot} {vdd*bit(pick(27),2)}
 + {28*slot+0.2n} {vdd*bit(pick(28),2)} {29*slot} {vdd*bit(pick(28),2)} {29*slot+0.2n} {vdd*bit(pick(29),2)} {30*slot} {vdd*bit(pick(29),2)}
 + {30*slot+0.2n} {vdd*bit(pick(30),2)} {31*slot} {vdd*bit(pick(30),2)} {31*slot+0.2n} {vdd*bit(pick(31),2)} {32*slot} {vdd*bit(pick(31),2)})
-Vt3 trim3 0 pwl(0 {vdd*bit(pick(0),3)} {1*slot} {vdd*bit(pick(0),3)} {1*slot+0.2n} {vdd*bit(pick(1),3)} {2*slot} {vdd*bit(pick(1),3)}
+Vt3 word3 0 pwl(0 {vdd*bit(pick(0),3)} {1*slot} {vdd*bit(pick(0),3)} {1*slot+0.2n} {vdd*bit(pick(1),3)} {2*slot} {vdd*bit(pick(1),3)}
 + {2*slot+0.2n} {vdd*bit(pick(2),3)} {3*slot} {vdd*bit(pick(2),3)} {3*slot+0.2n} {vdd*bit(pick(3),3)} {4*slot} {vdd*bit(pick(3),3)}
 + {4*slot+0.2n} {vdd*bit(pick(4),3)} {5*slot} {vdd*bit(pick(4),3)} {5*slot+0.2n} {vdd*bit(pick(5),3)} {6*slot} {vdd*bit(pick(5),3)}
 + {6*slot+0.2n} {vdd*bit(pick(6),3)} {7*slot} {vdd*bit(pick(6),3)} {7*slot+0.2n} {vdd*bit(pick(7),3)} {8*slot} {vdd*bit(pick(7),3)}
@@ -84,7 +86,7 @@ Vt3 trim3 0 pwl(0 {vdd*bit(pick(0),3)} {1*slot} {vdd*bit(pick(0),3)} {1*slot+0.2
 + {26*slot+0.2n} {vdd*bit(pick(26),3)} {27*slot} {vdd*bit(pick(26),3)} {27*slot+0.2n} {vdd*bit(pick(27),3)} {28*slot} {vdd*bit(pick(27),3)}
 + {28*slot+0.2n} {vdd*bit(pick(28),3)} {29*slot} {vdd*bit(pick(28),3)} {29*slot+0.2n} {vdd*bit(pick(29),3)} {30*slot} {vdd*bit(pick(29),3)}
 + {30*slot+0.2n} {vdd*bit(pick(30),3)} {31*slot} {vdd*bit(pick(30),3)} {31*slot+0.2n} {vdd*bit(pick(31),3)} {32*slot} {vdd*bit(pick(31),3)})
-Vt4 trim4 0 pwl(0 {vdd*bit(pick(0),4)} {1*slot} {vdd*bit(pick(0),4)} {1*slot+0.2n} {vdd*bit(pick(1),4)} {2*slot} {vdd*bit(pick(1),4)}
+Vt4 word4 0 pwl(0 {vdd*bit(pick(0),4)} {1*slot} {vdd*bit(pick(0),4)} {1*slot+0.2n} {vdd*bit(pick(1),4)} {2*slot} {vdd*bit(pick(1),4)}
 + {2*slot+0.2n} {vdd*bit(pick(2),4)} {3*slot} {vdd*bit(pick(2),4)} {3*slot+0.2n} {vdd*bit(pick(3),4)} {4*slot} {vdd*bit(pick(3),4)}
 + {4*slot+0.2n} {vdd*bit(pick(4),4)} {5*slot} {vdd*bit(pick(4),4)} {5*slot+0.2n} {vdd*bit(pick(5),4)} {6*slot} {vdd*bit(pick(5),4)}
 + {6*slot+0.2n} {vdd*bit(pick(6),4)} {7*slot} {vdd*bit(pick(6),4)} {7*slot+0.2n} {vdd*bit(pick(7),4)} {8*slot} {vdd*bit(pick(7),4)}
@@ -144,7 +146,7 @@ echo nearest code $&best
 alterparam fixed = $&best
 alterparam tune = 1
 reset
-tran 0.2n 1100n
+tran 0.2n $&tune_end
 wrdata tune.txt v(vco_out) v(tap) v(vco_en) v(vctrl) v(vmid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(Vdd)
 quit
 .endc

@@ -12,12 +12,13 @@ TARGET_HZ = 27.12e6
 TAP_CENTRE = 0.775
 SWEEP_SETTLE_S = 300e-9
 TUNE_SETTLE_S = 150e-9
+GLITCH_S = 5e-9
 BITS = ("v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)")
 VECTORS = ("v(vco_out)", "v(tap)", "v(vco_en)", "v(vctrl)", "v(vmid)", "i(vdd)") + BITS
 
 
 def supply(waves):
-    # Take the supply from the mid-rail source
+    # Take the supply from vmid, which sits at vdd/2
     return 2 * float(np.mean(waves["v(vmid)"]))
 
 
@@ -77,10 +78,15 @@ def duty(waves, half, edges):
 
 def segments(time, code, start):
     # Split the record into runs of one code, each with its window
+    # Runs shorter than GLITCH_S are dropped, because the trim bits come through kit
+    # buffers whose skew passes brief intermediate codes at each change.
     change = np.nonzero(np.diff(code))[0] + 1
     bounds = np.concatenate(([0], change, [len(code)]))
     result = []
     for first, last in zip(bounds[:-1], bounds[1:]):
+        end = time[last] if last < len(time) else time[-1]
+        if end - time[first] < GLITCH_S:
+            continue
         begin = max(time[first], start) + SWEEP_SETTLE_S
         result.append((int(code[first]), begin, float(time[last - 1])))
     return result
@@ -146,7 +152,14 @@ def measure_tune(waves):
         first, last = longest_run(inside & (time > start))
         if last - first < 2:
             raise MeasureError(f"no {name} step of vctrl")
-        windows[name] = (max(time[first], start) + TUNE_SETTLE_S, float(time[last]), float(np.mean(offset[first:last + 1])))
+        begin = max(time[first], start) + TUNE_SETTLE_S
+        stop = float(time[last])
+        if stop <= begin:
+            raise MeasureError(f"{name} step of vctrl shorter than its settling time")
+
+        # Average vctrl over the window whose frequency is counted, because behind the
+        # loop filter it is still settling there
+        windows[name] = (begin, stop, average(time, offset, begin, stop))
     rates = {name: frequency(waves, half, begin, stop) for name, (begin, stop, _) in windows.items()}
     swing = windows["up"][2] - windows["down"][2]
     if swing < 0.1:

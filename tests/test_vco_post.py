@@ -59,6 +59,18 @@ def sweep_waves(msb_extra=0.4e6, taps=None):
     return build(time, hertz, code, fraction[code])
 
 
+def skewed_sweep(width):
+    # Rising bits lag the falling ones by width at each code change, as through buffers
+    waves = sweep_waves()
+    time = waves["time"]
+    for code in range(1, 32):
+        inside = (time >= code * SEGMENT) & (time < code * SEGMENT + width)
+        between = (code - 1) & code
+        for bit, name in enumerate(reversed(vco_post.BITS)):
+            waves[name][inside] = VDD if (between >> bit) & 1 else 0.0
+    return waves
+
+
 def tune_waves(code=9, offset=0.0):
     # One code at vmid, then +100 mV, then -100 mV
     time = np.arange(0, 1100e-9, STEP)
@@ -66,6 +78,18 @@ def tune_waves(code=9, offset=0.0):
     hertz = np.where(control > 0, 29.2e6, np.where(control < 0, 25.0e6, 27.2e6))
     return build(time, hertz, np.full(len(time), code), 0.78, offset=offset,
                  launch=38e-9, control=control)
+
+
+def filtered_tune_waves(tau=200e-9, kv=21e6):
+    # vctrl settling behind a filter, with the frequency following it linearly
+    time = np.arange(0, 2100e-9, STEP)
+    target = np.where(time < 500e-9, 0.0, np.where(time < 1300e-9, 0.1, -0.1))
+    control = np.zeros_like(time)
+    decay = np.exp(-STEP / tau)
+    for index in range(1, len(time)):
+        control[index] = target[index] + (control[index - 1] - target[index]) * decay
+    hertz = 27.2e6 + kv * control
+    return build(time, hertz, np.full(len(time), 9), 0.78, launch=38e-9, control=control)
 
 
 class SweepTest(unittest.TestCase):
@@ -94,6 +118,18 @@ class SweepTest(unittest.TestCase):
         result = vco_post.summarize_sweep(vco_post.measure_sweep(sweep_waves(taps={5: 0.84, 20: 0.70})))
         self.assertAlmostEqual(result["tap_phase"], 0.70, delta=0.005)
 
+    def test_buffer_skew(self):
+        print("sweep with brief intermediate codes at each change", flush=True)
+        result = vco_post.summarize_sweep(vco_post.measure_sweep(skewed_sweep(1e-9)))
+        self.assertAlmostEqual(result["fmin_mhz"], 20.0, delta=0.02)
+        self.assertAlmostEqual(result["fmax_mhz"], 45.2, delta=0.05)
+        self.assertEqual(result["nearest"], 9)
+
+    def test_stray_code(self):
+        print("sweep with a stray code that lasts 50 ns", flush=True)
+        with self.assertRaises(MeasureError):
+            vco_post.measure_sweep(skewed_sweep(50e-9))
+
     def test_missing_code(self):
         print("sweep that skips a code", flush=True)
         waves = sweep_waves()
@@ -120,6 +156,24 @@ class TuneTest(unittest.TestCase):
         self.assertAlmostEqual(result["duty_pct"], 50.0, delta=0.3)
         self.assertAlmostEqual(result["start_delay_ns"], 18.0, delta=0.1)
         self.assertAlmostEqual(result["idd_ua"], 18.0, delta=0.01)
+
+    def test_settling_control(self):
+        print("tuning run with vctrl settling behind a filter", flush=True)
+        result = vco_post.measure_tune(filtered_tune_waves())
+        self.assertAlmostEqual(result["kv_mhz_per_v"], 21.0, delta=0.4)
+
+    def test_settling_control_steep(self):
+        print("tuning run behind a filter, twice the slope", flush=True)
+        result = vco_post.measure_tune(filtered_tune_waves(kv=42e6))
+        self.assertAlmostEqual(result["kv_mhz_per_v"], 42.0, delta=0.8)
+
+    def test_short_step(self):
+        print("tuning run whose steps end before vctrl settles", flush=True)
+        waves = tune_waves()
+        late = waves["time"] > 560e-9
+        waves["v(vctrl)"][late] = VDD / 2 - 0.1
+        with self.assertRaises(MeasureError):
+            vco_post.measure_tune(waves)
 
     def test_duty_below_half(self):
         print("duty cycle of 45%", flush=True)
