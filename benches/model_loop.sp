@@ -16,7 +16,7 @@ Vheld held 0 {vdd}
 Xmidheld held vmid_held vctrl_held c1top_held vdd 0 midrail
 
 * Bias and its loads, the VCO's reference diode in place of the VCO
-Xbias vmid bias_ref bias_ref ib_vco ib_cp ib_buf vdd 0 bias
+Xbias bias_ref bias_ref ib_vco ib_cp ib_buf vdd 0 bias
 Xvcod ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Pump and buffer into a held control voltage

@@ -12,7 +12,7 @@ Vdrv vdrv 0 {vdd}
 * Mid-rail divider with the precharge off, and the bias it feeds
 Vhold hold 0 0
 Xmidrail hold vmid vctrl c1top vdd 0 midrail
-Xbias vmid bias_ref bias_ref ib_vco ib_cp ib_buf vdd 0 bias
+Xbias bias_ref bias_ref ib_vco ib_cp ib_buf vdd 0 bias
 Xcpd ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xbud ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

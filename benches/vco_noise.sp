@@ -14,7 +14,7 @@ Vt0 trim0 0 {vdd*bit(code,0)}
 
 * Ring held by vco_en low, so the bias, the pair and the trim mirror have an operating point
 Ven vco_en 0 0
-Xbias vmid bias_ref bias_ref ib_vco ib_cp ib_buf vdd 0 bias
+Xbias bias_ref bias_ref ib_vco ib_cp ib_buf vdd 0 bias
 Xcpd ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbud ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xvco vctrl vmid trim4 trim3 trim2 trim1 trim0 vco_en ib_vco vco_out tap vdd 0 vco
