@@ -8,7 +8,7 @@ VENV := build/venv
 # Post scripts run as python3, so the private environment goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup logic clean-logic main bench test unit signoff clean tight crossings plots jitter
+.PHONY: all setup logic clean-logic main bench test unit signoff clean tight crossings plots jitter supply-step
 
 all: logic
 
@@ -105,17 +105,45 @@ build/layout/vco.gds: layout/vco.py circuits/vco.sp
 layout-png: layout/vco.py circuits/vco.sp
 	$(LAYOUT_PYTHON) layout/vco.py --png doc/vco_layout.png
 
-# Run the block benches, the calibration and the duty range at the crossings
+# Run the block benches, the calibration, the model and the duty range at the crossings
 # The VCO is simulated drawn, through its layout key. Each command runs even when one
 # before it misses a row, and the target fails at the end if any did.
 crossings: setup logic layout build/crossings.toml
-	@echo "block benches and cal at $(CROSSINGS), decode at 48% and 52% duty at tt and ss_cold,"
-	@echo "five mismatch samples of cal at ff_hot and ff_cold; about 3 CPU hours, 7 runs at a time"
+	@echo "block benches, cal and the model's phase margin at $(CROSSINGS), decode at 48% and 52% duty"
+	@echo "at tt and ss_cold, five mismatch samples of cal at ff_hot and ff_cold; about 4 CPU hours, 7 runs at a time"
 	status=0; \
-	signoff sim build/crossings.toml doubler pfd cp_buffer bias vco cal --corner $(CROSSINGS) --samples 0 -j 7 --out $(CROSSINGS_OUT)/benches || status=1; \
+	signoff sim build/crossings.toml doubler pfd cp_buffer bias vco cal model --corner $(CROSSINGS) --samples 0 -j 7 --out $(CROSSINGS_OUT)/benches || status=1; \
 	signoff sim build/crossings.toml decode_duty --corner tt,ss_cold --at carrier_duty=0.48,0.52 --samples 0 -j 4 --out $(CROSSINGS_OUT)/duty || status=1; \
 	signoff sim build/crossings.toml cal --corner ff_hot,ff_cold --samples 5 -j 7 --out $(CROSSINGS_OUT)/mismatch || status=1; \
 	exit $$status
+
+# Decode at tt with a 20 mV step of vdd between the third and the last flip, outside CI
+# The deck is the decode deck with ref2x and vco_out also written, so that the phase error
+# can be read around the step; the sed lines must each match once, or the target fails.
+STEP := build/supply_step
+STEP_TIME := 50e-6
+$(STEP)/decode_step.inc: benches/decode.inc
+	mkdir -p $(dir $@)
+	sed -e 's/^\.save v(rst_n) v(data) v(data_out) v(xcore.vctrl) i(Vdd)$$/& v(xcore.ref2x) v(xcore.vco_out)/' \
+	    -e 's/^linearize v(data) v(data_out) v(xcore.vctrl)$$/set wr_singlescale\nset wr_vecnames\nwrdata decode_edges.txt v(xcore.ref2x) v(xcore.vco_out)\n&/' $< > $@.new
+	test $$(grep -c 'v(xcore.vctrl) i(Vdd) v(xcore.ref2x) v(xcore.vco_out)$$' $@.new) = 1
+	test $$(grep -c '^wrdata decode_edges.txt' $@.new) = 1
+	mv $@.new $@
+
+$(STEP).toml: signoff/bpsk_demod.toml benches/decode.sp $(STEP)/decode_step.inc
+	sed -e '/^\.include/s#benches/decode.inc#$(STEP)/decode_step.inc#' benches/decode.sp > $(STEP)/decode_step.sp
+	test $$(grep -c 'decode_step.inc' $(STEP)/decode_step.sp) = 1
+	{ cat $<; printf '\n[[bench]]\nname = "decode_step"\ndeck = "$(STEP)/decode_step.sp"\n'; \
+	  printf 'post = "python3 benches/decode_post.py --start 40e-6 --rate 330e3 --bits 111001"\nminutes = 75\n'; } > $@.new
+	signoff validate $@.new
+	mv $@.new $@
+
+supply-step: setup logic layout $(STEP).toml
+	@echo "decode at tt with vdd 20 mV up at $(STEP_TIME) s, between the third and the last flip;"
+	@echo "about 35 CPU minutes"
+	signoff sim $(STEP).toml decode_step --corner tt --samples 0 --at supply_step=0.02 --at supply_step_time=$(STEP_TIME) --out $(STEP)/run
+	set -- $(STEP)/run/spec/decode_step/tt*/decode_edges.txt; test $$# = 1 && \
+	python3 benches/supply_step_post.py --edges "$$1" --step-time $(STEP_TIME) --vdd 1.8
 
 # Draw the datasheet's plots from the records that the sign-off run leaves
 RUNS ?= build/signoff/bpsk_demod/spec

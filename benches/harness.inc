@@ -1,8 +1,12 @@
 * Whole-circuit harness
 
 * Supplies, the IP ramps up from 0 V and the bench cells have their own rail
+* supply_step moves the IP's supply in 10 ns at supply_step_time, inside the source's own PWL
+* because a second source in series slows the run two to three times. The default time lies
+* past every stop time, so that the other decks get no extra breakpoint.
 .param carrier_period = {1/13.56e6}
-Vdd vdd_source 0 pwl(0 0 100n {vdd})
+.param supply_step = 0 supply_step_time = 1
+Vdd vdd_source 0 pwl(0 0 100n {vdd} {supply_step_time} {vdd} {supply_step_time+10n} {vdd+supply_step})
 Rdd vdd_source vdd 0.5
 Vbench vbench 0 {vdd}
 

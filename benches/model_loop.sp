@@ -31,10 +31,10 @@ Vdnb dnb 0 {vdd}
 * Filter driven at vctrl with C1 shorted, then at c1top with vctrl shorted
 Vfa fa 0 dc {vdd/2} ac 1
 Vfa_top fa_top 0 dc {vdd/2}
-Xfilter_a fa fa_top 0 loop_filter
+Xfilter_a fa fa_top vdd 0 loop_filter
 Vfb_ctl fb_ctl 0 dc {vdd/2}
 Vfb fb_top 0 dc {vdd/2} ac 1
-Xfilter_b fb_ctl fb_top 0 loop_filter
+Xfilter_b fb_ctl fb_top vdd 0 loop_filter
 
 .control
 set num_threads=1

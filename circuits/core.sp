@@ -11,7 +11,7 @@ xdoubler cin ref2x vdd vss doubler
 xpfd ref2x vco_out tap hold up upb dn dnb vdd vss pfd
 xpump up upb dn dnb vctrl vbuf ib_cp vdd vss charge_pump
 xbuffer vctrl vbuf vbuf ib_buf vdd vss cp_buffer
-xfilter vctrl c1top vss loop_filter
+xfilter vctrl c1top vdd vss loop_filter
 xvco vctrl vmid trim4 trim3 trim2 trim1 trim0 vco_en ib_vco vco_out tap vdd vss vco
 xdivider vco_out carrier_out vdd vss divider
 

@@ -21,7 +21,9 @@ XRL7 l6 l7 vss sky130_fd_pr__res_high_po_0p35 l=103
 XRL8 l7 vss vss sky130_fd_pr__res_high_po_0p35 l=103
 
 * Decoupling, 2 pF against the 450 kOhm source keeps pair kickback off vmid
-XCM1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Split between the rails like the loop filter, so that vmid and vctrl move alike on a supply step
+XCM1a vmid vdd sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+XCM1b vmid vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * Enable inverter
 XMI1 prech_b prech vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
