@@ -16,7 +16,7 @@ Vivco ib_vco ib_vco_load 0
 
 * Consumers as in the search, the precharge holding vctrl, C1 and vmid, pump idle, ring stopped
 Xmidrail vdd vmid vctrl c1top vdd 0 midrail
-Xfilter vctrl c1top 0 loop_filter
+Xfilter vctrl c1top vdd 0 loop_filter
 Xpump 0 vdd 0 vdd vctrl vbuf ib_cp_load vdd 0 charge_pump
 Xbuffer vctrl vbuf vbuf ib_buf_load vdd 0 cp_buffer
 Xvco vctrl vmid 0 0 0 0 0 0 ib_vco_load vco_out tap vdd 0 vco

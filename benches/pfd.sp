@@ -29,7 +29,7 @@ Xbhold hold_src 0 0 vdrv vdrv hold sky130_fd_sc_hd__buf_2
 Xbias bias_ref bias_ref vdd ib_cp ib_buf vdd vss bias
 Xbuffer vctrl vbuf vbuf ib_buf vdd vss cp_buffer
 Xpump up upb dn dnb vctrl vbuf ib_cp vdd vss charge_pump
-Xfilter vctrl c1top vss loop_filter
+Xfilter vctrl c1top vdd vss loop_filter
 Vfar c1top vss {vdd/2}
 Cw_up up vss 2f
 Cw_upb upb vss 2f

@@ -39,7 +39,7 @@ Xtrim1 t1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
 Xtrim0 t0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
 
 * References and the loop's analog blocks, as in the core
-Xbias vmid bias_ref bias_ref ib_vco ib_cp ib_buf vdd 0 bias
+Xbias bias_ref bias_ref ib_vco ib_cp ib_buf vdd 0 bias
 Xmidrail hold vmid vctrl c1top vdd 0 midrail
 Xfilter vctrl c1top vdd 0 loop_filter
 Xpump up upb dn dnb vctrl vbuf ib_cp vdd 0 charge_pump

@@ -9,7 +9,7 @@ Xbud ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 Xmidrail 0 vmid vctrl vtune vdd 0 midrail
 
 * Control source on the loop filter's far node, so that vctrl sees R1 and C2
-Xfilter vctrl vtune 0 loop_filter
+Xfilter vctrl vtune vdd 0 loop_filter
 
 * Trim word through kit buffers, as from the search logic
 Xword0 word0 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_1
