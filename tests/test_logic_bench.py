@@ -22,8 +22,8 @@ class FailureCountTest(unittest.TestCase):
         self.assertEqual(logic.failures(read("logic_search_pass.log")), 0)
 
     def test_planted_fault(self):
-        print("the reversed compare gives 12 listed failures")
-        self.assertEqual(logic.failures(read("logic_search_fault.log")), 12)
+        print("the reversed compare gives 14 listed failures")
+        self.assertEqual(logic.failures(read("logic_search_fault.log")), 14)
 
     def test_count_must_match_listed_failures(self):
         with self.assertRaises(logic.BenchError):

@@ -182,6 +182,12 @@ module search_tb;
     calibrate("round_up", 123.0 - 12 * 6.4, 6.4, 1, 0);
     calibrate("round_down", 126.6 - 12 * 6.4, 6.4, 1, 0);
 
+    // Round after a kept last trial, so that the search ends on an odd code c. The count
+    // of c + 1, the last trial cleared, then sits in the register that the last trial did
+    // not write.
+    calibrate("round_up_kept", 122.4 - 13 * 6.8, 6.8, 1, 0);
+    calibrate("round_down_kept", 126.6 - 13 * 6.0, 6.0, 1, 0);
+
     // Ends of the trim range
     $display("running range ends");
     calibrate("code_0", 140.0, 3.0, 1, 0);
