@@ -21,10 +21,13 @@ Vfreerun freerun 0 {freerun*vdd}
 aclocks [clk_ref clk_vco rst_n freerun] [logic_clk_ref logic_clk_vco logic_rst_n logic_freerun] to_logic
 .model to_logic adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)
 asearch [logic_clk_ref logic_clk_vco logic_rst_n logic_freerun]
-+ [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_hold logic_vco_en logic_clk_en logic_cal_done] search
++ [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_hold logic_prech logic_vco_en logic_clk_en
++ logic_cal_done] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_search.vvp"] delay=20p
-aoutputs [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_hold logic_vco_en logic_clk_en logic_cal_done]
-+ [search_trim4 search_trim3 search_trim2 search_trim1 search_trim0 search_hold search_vco_en search_clk_en search_cal_done] from_logic
+aoutputs [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_hold logic_prech logic_vco_en logic_clk_en
++ logic_cal_done]
++ [search_trim4 search_trim3 search_trim2 search_trim1 search_trim0 search_hold search_prech search_vco_en search_clk_en
++ search_cal_done] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 
 * Logic outputs through kit buffers on the IP supply
@@ -34,12 +37,13 @@ Xtrim2 search_trim2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
 Xtrim1 search_trim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
 Xtrim0 search_trim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
 Xhold search_hold 0 0 vdd vdd hold_in sky130_fd_sc_hd__buf_1
+Xprech search_prech 0 0 vdd vdd prech sky130_fd_sc_hd__buf_1
 Xvco_en search_vco_en 0 0 vdd vdd vco_en_in sky130_fd_sc_hd__buf_1
 Xclk_en search_clk_en 0 0 vdd vdd clk_en sky130_fd_sc_hd__buf_1
 Xcal_done search_cal_done 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_1
 
 * Core
-Xcore carrier_in rst_n trim4 trim3 trim2 trim1 trim0 hold_in vco_en_in clk_en
+Xcore carrier_in rst_n trim4 trim3 trim2 trim1 trim0 hold_in prech vco_en_in clk_en
 + clk_ref clk_vco data_out carrier_out vdd 0 core
 
 * Search logic's supply current while its clocks run

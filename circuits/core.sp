@@ -1,6 +1,6 @@
 * Demodulator core
 
-.subckt core carrier_in rst_n trim4 trim3 trim2 trim1 trim0 hold_in vco_en_in clk_en
+.subckt core carrier_in rst_n trim4 trim3 trim2 trim1 trim0 hold_in prech vco_en_in clk_en
 + clk_ref clk_vco data_out carrier_out vdd vss
 
 * Carrier in and doubler
@@ -17,7 +17,7 @@ xdivider vco_out carrier_out vdd vss divider
 
 * References
 xbias vmid bias_ref bias_ref ib_vco ib_cp ib_buf vdd vss bias
-xmidrail hold vmid vctrl c1top vdd vss midrail
+xmidrail prech hold vmid vctrl c1top vdd vss midrail
 
 * Data
 xdata cin carrier_out data_out vdd vss data_path
@@ -37,6 +37,7 @@ Cw_dnb dnb vss 2f
 Cw_vbuf vbuf vss 3f
 Cw_vmid vmid vss 10f
 Cw_hold hold vss 10f
+Cw_prech prech vss 10f
 Cw_vco_en vco_en vss 4f
 Cw_ib_vco ib_vco vss 5f
 Cw_ib_cp ib_cp vss 5f

@@ -16,7 +16,7 @@ set_clock_groups -asynchronous -group [get_clocks clk_ref] -group [get_clocks cl
 
 # Budget the ports
 set_input_delay 10.0 -clock clk_ref [get_ports {rst_n freerun}]
-set_output_delay 10.0 -clock clk_ref [get_ports {trim[*] hold vco_en clk_en cal_done}]
+set_output_delay 10.0 -clock clk_ref [get_ports {trim[*] hold prech vco_en clk_en cal_done}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {rst_n freerun}]
 set_load 0.01 [all_outputs]
 

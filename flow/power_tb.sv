@@ -11,7 +11,7 @@ module power_tb;
   logic rst_n;
   logic freerun;
   logic [4:0] trim;
-  logic hold, vco_en, clk_en, cal_done;
+  logic hold, prech, vco_en, clk_en, cal_done;
   logic carrier, clk_ref, clk_vco;
 
   search_harness h (
@@ -19,6 +19,7 @@ module power_tb;
       .freerun (freerun),
       .trim    (trim),
       .hold    (hold),
+      .prech   (prech),
       .vco_en  (vco_en),
       .clk_en  (clk_en),
       .cal_done(cal_done),

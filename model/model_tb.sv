@@ -122,6 +122,7 @@ module model_tb;
       .freerun (freerun),
       .trim    (trim),
       .hold    (hold_in),
+      .prech   (),
       .vco_en  (vco_en_in),
       .clk_en  (clk_en),
       .cal_done(cal_done)

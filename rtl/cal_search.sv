@@ -14,6 +14,7 @@ module cal_search #(
     input  logic       freerun,
     output logic [4:0] trim,
     output logic       hold,
+    output logic       prech,
     output logic       vco_en,
     output logic       clk_en,
     output logic       cal_done
@@ -98,6 +99,7 @@ module cal_search #(
       window <= 1'b0;
       trim <= 5'b10000;
       hold <= 1'b1;
+      prech <= 1'b1;
       vco_en <= 1'b1;
       clk_en <= 1'b1;
       cal_done <= 1'b0;
@@ -112,6 +114,7 @@ module cal_search #(
           if (cycles == 8'(SETTLE_CYCLES - 1)) begin
             cycles <= '0;
             window <= 1'b1;
+            prech <= 1'b0;
             state <= WINDOW;
           end
         end

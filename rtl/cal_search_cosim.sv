@@ -3,7 +3,7 @@
 
 module cal_search_cosim (
     input  logic [3:0] inputs,
-    output logic [8:0] outputs
+    output logic [9:0] outputs
 );
 
   // Hold each input through the bridge's unknown state
@@ -33,7 +33,7 @@ module cal_search_cosim (
   initial #0.001 take_inputs();
 
   logic [4:0] trim;
-  logic hold, vco_en, clk_en, cal_done;
+  logic hold, prech, vco_en, clk_en, cal_done;
 
   cal_search search (
       .clk_ref (clk_ref),
@@ -42,11 +42,12 @@ module cal_search_cosim (
       .freerun (freerun),
       .trim    (trim),
       .hold    (hold),
+      .prech   (prech),
       .vco_en  (vco_en),
       .clk_en  (clk_en),
       .cal_done(cal_done)
   );
 
-  assign outputs = {trim, hold, vco_en, clk_en, cal_done};
+  assign outputs = {trim, hold, prech, vco_en, clk_en, cal_done};
 
 endmodule

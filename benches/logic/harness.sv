@@ -6,6 +6,7 @@ module search_harness (
     input  logic       freerun,
     output logic [4:0] trim,
     output logic       hold,
+    output logic       prech,
     output logic       vco_en,
     output logic       clk_en,
     output logic       cal_done,
@@ -62,6 +63,7 @@ module search_harness (
       .freerun (freerun),
       .trim    (trim),
       .hold    (hold),
+      .prech   (prech),
       .vco_en  (vco_en),
       .clk_en  (clk_en),
       .cal_done(cal_done)

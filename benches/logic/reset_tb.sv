@@ -10,7 +10,7 @@ module reset_tb;
   logic rst_n;
   logic freerun;
   logic [4:0] trim;
-  logic hold, vco_en, clk_en, cal_done;
+  logic hold, prech, vco_en, clk_en, cal_done;
   logic carrier, clk_ref, clk_vco;
 
   search_harness h (
@@ -18,6 +18,7 @@ module reset_tb;
       .freerun (freerun),
       .trim    (trim),
       .hold    (hold),
+      .prech   (prech),
       .vco_en  (vco_en),
       .clk_en  (clk_en),
       .cal_done(cal_done),
@@ -33,20 +34,20 @@ module reset_tb;
   // Test the outputs with a reduction XOR, because Icarus 13 keeps $isunknown of a
   // concatenation true once it has seen an unknown.
   task automatic check(string when);
-    logic [8:0] outputs;
-    outputs = {trim, hold, vco_en, clk_en, cal_done};
+    logic [9:0] outputs;
+    outputs = {trim, hold, prech, vco_en, clk_en, cal_done};
     samples++;
     if ((^outputs) === 1'bx) begin
       unknowns++;
       if (unknowns <= 10)
-        $display("unknown output at %.3f ns (%s): trim %b hold %b vco_en %b clk_en %b cal_done %b %b", $realtime, when,
-                 trim, hold, vco_en, clk_en, cal_done, outputs);
+        $display("unknown output at %.3f ns (%s): trim %b hold %b prech %b vco_en %b clk_en %b cal_done %b %b",
+                 $realtime, when, trim, hold, prech, vco_en, clk_en, cal_done, outputs);
     end
   endtask
 
   // Sample every nanosecond and at every output change
   always #(SAMPLE_NS) if (watching) check("sample");
-  always @(trim, hold, vco_en, clk_en, cal_done) if (watching) #0.001 check("change");
+  always @(trim, hold, prech, vco_en, clk_en, cal_done) if (watching) #0.001 check("change");
 
   // Assert reset and check from then on
   task automatic assert_reset(string name);

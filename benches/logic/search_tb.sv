@@ -14,7 +14,7 @@ module search_tb;
   logic rst_n;
   logic freerun;
   logic [4:0] trim;
-  logic hold, vco_en, clk_en, cal_done;
+  logic hold, prech, vco_en, clk_en, cal_done;
   logic carrier, clk_ref, clk_vco;
 
   search_harness h (
@@ -22,6 +22,7 @@ module search_tb;
       .freerun (freerun),
       .trim    (trim),
       .hold    (hold),
+      .prech   (prech),
       .vco_en  (vco_en),
       .clk_en  (clk_en),
       .cal_done(cal_done),
@@ -84,9 +85,10 @@ module search_tb;
 
   // Check the outputs against their reset values
   task automatic check_reset_values(string name, string when);
-    if (trim !== 5'b10000 || hold !== 1'b1 || vco_en !== 1'b1 || clk_en !== 1'b1 || cal_done !== 1'b0)
-      fail(name, $sformatf("%s: trim %b hold %b vco_en %b clk_en %b cal_done %b", when, trim, hold, vco_en,
-                           clk_en, cal_done));
+    if (trim !== 5'b10000 || hold !== 1'b1 || prech !== 1'b1 || vco_en !== 1'b1 || clk_en !== 1'b1 ||
+        cal_done !== 1'b0)
+      fail(name, $sformatf("%s: trim %b hold %b prech %b vco_en %b clk_en %b cal_done %b", when, trim, hold,
+                           prech, vco_en, clk_en, cal_done));
   endtask
 
   // Reset, search and check the kept code and the calibration time
@@ -128,21 +130,21 @@ module search_tb;
       fail(name, $sformatf("cal_done after %0d carrier cycles, not %0d", cycles, cal_cycles()));
     if ($isunknown(trim) || !accepted[trim])
       fail(name, $sformatf("kept code %0d, nearest 128 is code %0d", trim, best));
-    if (hold !== freerun || vco_en !== 1'b1 || clk_en !== 1'b0)
-      fail(name, $sformatf("after the close hold %b vco_en %b clk_en %b with freerun %b", hold, vco_en, clk_en,
-                           freerun));
+    if (hold !== freerun || prech !== 1'b0 || vco_en !== 1'b1 || clk_en !== 1'b0)
+      fail(name, $sformatf("after the close hold %b prech %b vco_en %b clk_en %b with freerun %b", hold, prech,
+                           vco_en, clk_en, freerun));
   endtask
 
   // Toggle freerun after the close and expect no change
   task automatic toggle_freerun(string name);
-    logic [8:0] closed;
-    closed = {trim, hold, vco_en, clk_en, cal_done};
+    logic [9:0] closed;
+    closed = {trim, hold, prech, vco_en, clk_en, cal_done};
     for (int i = 0; i < 4; i++) begin
       freerun = ~freerun;
       #(1000.0 + 500.0 * i);
-      if ({trim, hold, vco_en, clk_en, cal_done} !== closed)
+      if ({trim, hold, prech, vco_en, clk_en, cal_done} !== closed)
         fail(name, $sformatf("outputs moved from %b to %b with freerun %b", closed,
-                             {trim, hold, vco_en, clk_en, cal_done}, freerun));
+                             {trim, hold, prech, vco_en, clk_en, cal_done}, freerun));
     end
   endtask
 
@@ -155,6 +157,15 @@ module search_tb;
   always @(negedge hold) if (watch_precharge && !window_seen) hold_dropped = 1;
   always @(posedge carrier) if (watch_precharge && rst_n === 1'b1 && !window_seen) settle_cycles++;
   always @(posedge h.search.window) window_seen = 1;
+
+  // Watch the precharge, which must run through reset and the settle step and end as the
+  // first window opens
+  always @(posedge prech) if (rst_n !== 1'b0)
+    fail("precharge", $sformatf("prech rose at %.1f ns out of reset", $realtime));
+  always @(negedge prech) #0.001 if (h.search.window !== 1'b1)
+    fail("precharge", $sformatf("prech fell at %.1f ns outside the first window", $realtime));
+  always @(posedge h.search.window) #0.001 if (prech !== 1'b0)
+    fail("precharge", $sformatf("prech still %b in a window at %.1f ns", prech, $realtime));
 
   initial begin
     if (!$value$plusargs("work=%s", work_dir)) work_dir = ".";
