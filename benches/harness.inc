@@ -47,9 +47,11 @@ Xcore carrier_in rst_n trim4 trim3 trim2 trim1 trim0 hold_in prech vco_en_in clk
 + clk_ref clk_vco data_out carrier_out vdd 0 core
 
 * Search logic's supply current while its clocks run
-* 70 uA, above the 68.5 uA that the OpenROAD flow's power analysis of the routed logic gives
-* at tt over calibration; the logic itself runs in Icarus and draws nothing from vdd.
-Blogic vdd 0 i = {70u} * min(max(v(clk_en) / {vdd}, 0), 1)
+* 24 uA against the 19.95 uA that the OpenROAD flow's power analysis of the routed logic
+* gives at tt over calibration, a margin of 20% for the glitches that its unit-delay
+* simulation leaves out and for VCO frequencies away from tt. The logic itself runs in
+* Icarus and draws nothing from vdd.
+Blogic vdd 0 i = {24u} * min(max(v(clk_en) / {vdd}, 0), 1)
 
 * Loads, the logic's clock trees and the output pins
 Cclk_ref clk_ref 0 20f

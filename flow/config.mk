@@ -5,6 +5,10 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/cal_search.sv
 export SYNTH_HDL_FRONTEND = slang
+
+# Map the logic's clock gates to the kit's gate cell, which the flow's clock gate module
+# only instantiates with this define
+export VERILOG_DEFINES += -D OPENROAD_CLKGATE
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # Floorplan
@@ -21,5 +25,9 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # Clock tree
 # The stock tree builds with clkbuf_16 and dummy loads, which drew about half of the
-# calibration power on a block of 61 flops. Small buffers carry these two trees.
-export CTS_ARGS = -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -root_buf sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load
+# calibration power on a block of 61 flops. Trees of the smallest buffers go on the two
+# roots and on the step clock, whose gate cannot drive its 38 flops alone. The tree builder
+# gives every clock it finds three buffers or more however few its sinks, and delay buffers
+# to match gated trees to their roots, so the other gated clocks, one to three flops each,
+# are left to their gates.
+export CTS_ARGS = -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2} -root_buf sky130_fd_sc_hd__clkbuf_1 -dont_use_dummy_load -no_insertion_delay -clk_nets {clk_ref clk_vco step_clk}

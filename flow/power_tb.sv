@@ -4,7 +4,6 @@
 module power_tb;
 
   localparam real RESET_NS = 4000.0;
-  localparam int WINDOW_CYCLES = 32;
   localparam int CAL_LIMIT_NS = 30000;
   localparam int MIN_VCO_EDGES = 200;
 
@@ -34,15 +33,16 @@ module power_tb;
   initial begin
     string work_dir;
     string vcd_path;
+    string table_path;
     real released;
     int waited;
 
     if (!$value$plusargs("work=%s", work_dir)) work_dir = ".";
     vcd_path = {work_dir, "/calibration.vcd"};
 
-    // Load the typical table of the logic testbench
-    h.write_table({work_dir, "/power.table"}, 96.0, 4.3, WINDOW_CYCLES);
-    h.load_table({work_dir, "/power.table"});
+    // Load the extracted VCO's table at the typical corner
+    if (!$value$plusargs("table=%s", table_path)) $fatal(1, "no VCO table given with +table=");
+    h.load_table(table_path);
 
     // Reset from power-up
     freerun = 1'b0;

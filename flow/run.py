@@ -18,8 +18,10 @@ CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 POWER_CORNER = "tt_025C_1v80"
 POWER_VDD = 1.8
 VCO_MODEL = ["model/params.sv", "model/vco.sv"]
+VCO_TABLE = "flow/vco_tt.table"
 RESULTS = ["6_final.odb", "6_final.spef", "6_final.sdc", "6_final.v", "6_final.gds"]
 TOOLS = ["make", "openroad", "yosys", "iverilog", "vvp"]
+DERATE = 0.05
 FLOW_TIMEOUT_S = 1200
 STEP_TIMEOUT_S = 300
 
@@ -58,7 +60,12 @@ def route_violations(metrics):
 
 
 def worst_slack(text):
-    # Return the worse of setup and hold slack, and fail on any electrical violation
+    # Return the worse of setup and hold slack, and fail on any electrical violation or a
+    # derate weaker than the one required
+    early = figure(text, "derate_early")
+    late = figure(text, "derate_late")
+    if early > 1 - DERATE + 1e-9 or late < 1 + DERATE - 1e-9:
+        raise FlowError(f"derate of {early} early and {late} late is weaker than {DERATE:.0%}")
     setup = figure(text, "setup_slack_ns")
     hold = figure(text, "hold_slack_ns")
     for name in ("max_slew_violations", "max_capacitance_violations"):
@@ -103,6 +110,7 @@ def main():
     parser.add_argument("--work", help="run folder (default $SIGNOFF_DIR/flow or build/flow)")
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--vco", nargs="+", default=VCO_MODEL, help="VCO model sources for the power run")
+    parser.add_argument("--table", default=VCO_TABLE, help="VCO table for the power run")
     args = parser.parse_args()
 
     # Check tools and kit
@@ -116,6 +124,9 @@ def main():
     for path in sources:
         if not os.path.isfile(path):
             raise FlowError(f"missing VCO model source {path}")
+    table = os.path.join(ROOT, args.table)
+    if not os.path.isfile(table):
+        raise FlowError(f"missing VCO table {table}")
 
     # Start from an empty run folder
     work = args.work or (os.path.join(os.environ["SIGNOFF_DIR"], "flow") if os.environ.get("SIGNOFF_DIR")
@@ -148,7 +159,8 @@ def main():
               "FLOW_SPEF": os.path.join(results, "6_final.spef")}
     slacks = {}
     for corner, library in CORNERS.items():
-        env = dict(os.environ, FLOW_CORNER=corner, FLOW_LIB=expand(LIBERTY.format(library)), **design)
+        env = dict(os.environ, FLOW_CORNER=corner, FLOW_LIB=expand(LIBERTY.format(library)),
+                   FLOW_SDC_READBACK=os.path.join(work, f"timing_{corner}.sdc"), **design)
         text = run(["openroad", "-no_init", "-exit", os.path.join(FLOW, "timing.tcl")],
                    os.path.join(work, f"timing_{corner}.log"), STEP_TIMEOUT_S, env=env)
         slacks[corner] = worst_slack(text)
@@ -161,7 +173,7 @@ def main():
          os.path.join(results, "6_final.v"), os.path.join(ROOT, "benches", "logic", "harness.sv"),
          os.path.join(FLOW, "power_tb.sv")],
         os.path.join(power_dir, "compile.log"), STEP_TIMEOUT_S)
-    text = run(["vvp", "-n", os.path.join(power_dir, "power.vvp"), f"+work={power_dir}"],
+    text = run(["vvp", "-n", os.path.join(power_dir, "power.vvp"), f"+work={power_dir}", f"+table={table}"],
                os.path.join(power_dir, "simulate.log"), STEP_TIMEOUT_S)
     window = [line for line in text.splitlines() if line.startswith("calibration from")]
     if len(window) != 1:

@@ -28,35 +28,77 @@ module cal_search #(
     DONE
   } state_t;
 
+  localparam int LONGEST_STEP = SETTLE_CYCLES > WINDOW_CYCLES ? SETTLE_CYCLES : WINDOW_CYCLES;
+  localparam int CYCLE_BITS = $clog2(LONGEST_STEP);
+
   state_t state;
-  logic [7:0] cycles;
+  logic [CYCLE_BITS-1:0] cycles;
+  logic [CYCLE_BITS-1:0] last_cycle;
+  logic step_end;
+  logic step_clk;
   logic [2:0] bit_index;
   logic window;
   logic [8:0] count_kept;
   logic [8:0] count_cleared;
   logic kept_any;
   logic cleared_any;
+  logic sync_arm;
+  logic arm_next;
 
   // Count VCO half cycles, one counter on each edge
   logic [7:0] count_rise;
   logic [7:0] count_fall;
   logic [8:0] count_sum;
+  logic sync_clk;
+
+  // Clock the window synchronisers only while the carrier domain arms them
+  // sync_arm is asynchronous to clk_vco, so the gate can pass a short pulse as it changes.
+  // It rises a carrier cycle before the window moves and falls several cycles after, when
+  // every synchroniser flip-flop already holds the window, so such a pulse changes nothing.
+  clock_gate sync_gate (
+      .clk   (clk_vco),
+      .enable(sync_arm),
+      .gated (sync_clk)
+  );
 
   half_cycle_counter rise_counter (
-      .clk   (clk_vco),
-      .rst_n (rst_n),
-      .window(window),
-      .count (count_rise)
+      .clk     (clk_vco),
+      .sync_clk(sync_clk),
+      .rst_n   (rst_n),
+      .window  (window),
+      .count   (count_rise)
   );
 
   half_cycle_counter fall_counter (
-      .clk   (~clk_vco),
-      .rst_n (rst_n),
-      .window(window),
-      .count (count_fall)
+      .clk     (~clk_vco),
+      .sync_clk(~sync_clk),
+      .rst_n   (rst_n),
+      .window  (window),
+      .count   (count_fall)
   );
 
-  assign count_sum = {1'b0, count_rise} + {1'b0, count_fall};
+  // Show the counts to the compare only in the read step
+  // The counters change on every VCO edge of a window, and the adder, compare and rounding
+  // behind them would follow each change.
+  logic reading;
+  logic [7:0] rise_read;
+  logic [7:0] fall_read;
+
+  assign reading = state == READ;
+
+  read_gate rise_gate (
+      .count(count_rise),
+      .show (reading),
+      .shown(rise_read)
+  );
+
+  read_gate fall_gate (
+      .count(count_fall),
+      .show (reading),
+      .shown(fall_read)
+  );
+
+  assign count_sum = {1'b0, rise_read} + {1'b0, fall_read};
 
   // Decide the bit under test once the counters have stopped
   logic too_fast;
@@ -90,11 +132,51 @@ module cal_search #(
       trim_rounded = trim_decided + 5'd1;
   end
 
-  // Sequence the search on the carrier clock
+  // Count carrier cycles within the step
+  always_comb begin
+    case (state)
+      SETTLE:  last_cycle = CYCLE_BITS'(SETTLE_CYCLES - 1);
+      WINDOW:  last_cycle = CYCLE_BITS'(WINDOW_CYCLES - 1);
+      READ:    last_cycle = CYCLE_BITS'(READ_CYCLES - 1);
+      default: last_cycle = CYCLE_BITS'(STOP_CYCLES - 1);
+    endcase
+  end
+
+  assign step_end = state != DONE && cycles == last_cycle;
+
   always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) cycles <= '0;
+    else if (step_end) cycles <= '0;
+    else if (state != DONE) cycles <= cycles + 1'b1;
+  end
+
+  // Arm the window synchronisers from a cycle before the window moves until it has passed
+  // both stages, at least four VCO edges later
+  always_comb begin
+    case (state)
+      SETTLE:  arm_next = cycles >= CYCLE_BITS'(SETTLE_CYCLES - 3);
+      WINDOW:  arm_next = cycles < CYCLE_BITS'(4) || cycles >= CYCLE_BITS'(WINDOW_CYCLES - 3);
+      READ:    arm_next = 1'b1;
+      default: arm_next = 1'b0;
+    endcase
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) sync_arm <= 1'b0;
+    else sync_arm <= arm_next;
+  end
+
+  // Clock the step registers only at the end of a step, 12 edges a search
+  clock_gate step_gate (
+      .clk    (clk_ref),
+      .enable (step_end),
+      .gated  (step_clk)
+  );
+
+  // Sequence the search
+  always_ff @(posedge step_clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= SETTLE;
-      cycles <= '0;
       bit_index <= 3'd4;
       window <= 1'b0;
       trim <= 5'b10000;
@@ -110,59 +192,43 @@ module cal_search #(
     end else begin
       case (state)
         SETTLE: begin
-          cycles <= cycles + 8'd1;
-          if (cycles == 8'(SETTLE_CYCLES - 1)) begin
-            cycles <= '0;
+          window <= 1'b1;
+          prech <= 1'b0;
+          state <= WINDOW;
+        end
+
+        WINDOW: begin
+          window <= 1'b0;
+          state <= READ;
+        end
+
+        READ: begin
+          if (too_fast) begin
+            count_cleared <= count_sum;
+            cleared_any <= 1'b1;
+          end else begin
+            count_kept <= count_sum;
+            kept_any <= 1'b1;
+          end
+          if (bit_index == 3'd0) begin
+            trim <= trim_rounded;
+            vco_en <= 1'b0;
+            state <= STOP;
+          end else begin
+            trim <= trim_decided;
+            trim[bit_index-3'd1] <= 1'b1;
+            bit_index <= bit_index - 3'd1;
             window <= 1'b1;
-            prech <= 1'b0;
             state <= WINDOW;
           end
         end
 
-        WINDOW: begin
-          cycles <= cycles + 8'd1;
-          if (cycles == 8'(WINDOW_CYCLES - 1)) begin
-            cycles <= '0;
-            window <= 1'b0;
-            state <= READ;
-          end
-        end
-
-        READ: begin
-          cycles <= cycles + 8'd1;
-          if (cycles == 8'(READ_CYCLES - 1)) begin
-            cycles <= '0;
-            if (too_fast) begin
-              count_cleared <= count_sum;
-              cleared_any <= 1'b1;
-            end else begin
-              count_kept <= count_sum;
-              kept_any <= 1'b1;
-            end
-            if (bit_index == 3'd0) begin
-              trim <= trim_rounded;
-              vco_en <= 1'b0;
-              state <= STOP;
-            end else begin
-              trim <= trim_decided;
-              trim[bit_index-3'd1] <= 1'b1;
-              bit_index <= bit_index - 3'd1;
-              window <= 1'b1;
-              state <= WINDOW;
-            end
-          end
-        end
-
         STOP: begin
-          cycles <= cycles + 8'd1;
-          if (cycles == 8'(STOP_CYCLES - 1)) begin
-            cycles <= '0;
-            vco_en <= 1'b1;
-            hold <= freerun;
-            clk_en <= 1'b0;
-            cal_done <= 1'b1;
-            state <= DONE;
-          end
+          vco_en <= 1'b1;
+          hold <= freerun;
+          clk_en <= 1'b0;
+          cal_done <= 1'b1;
+          state <= DONE;
         end
 
         default: ;
@@ -175,6 +241,7 @@ endmodule
 // Window counter in the VCO domain
 module half_cycle_counter (
     input  logic       clk,
+    input  logic       sync_clk,
     input  logic       rst_n,
     input  logic       window,
     output logic [7:0] count
@@ -182,22 +249,80 @@ module half_cycle_counter (
 
   logic window_meta;
   logic window_sync;
-  logic window_last;
+  logic clear_n;
+  logic count_clk;
 
-  // Synchronise the window, then count while it is open
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Synchronise the window
+  always_ff @(posedge sync_clk or negedge rst_n) begin
     if (!rst_n) begin
       window_meta <= 1'b0;
       window_sync <= 1'b0;
-      window_last <= 1'b0;
-      count <= '0;
     end else begin
       window_meta <= window;
       window_sync <= window_meta;
-      window_last <= window_sync;
-      if (window_sync && !window_last) count <= 8'd1;
-      else if (window_sync && count != 8'hff) count <= count + 8'd1;
     end
   end
+
+  // Clear the count for the one clock cycle between the two stages as the window opens
+  assign clear_n = rst_n & ~(window_meta & ~window_sync);
+
+  // Count while the window is open, and stop at full count
+  clock_gate count_gate (
+      .clk   (clk),
+      .enable(window_sync & ~&count),
+      .gated (count_clk)
+  );
+
+  // Ripple the count, so that bit k is clocked once in 2^k edges
+  // The count settles within a few nanoseconds of an edge, and it is read only in the
+  // read step, after the window has closed.
+  always_ff @(posedge count_clk or negedge clear_n) begin
+    if (!clear_n) count[0] <= 1'b0;
+    else count[0] <= ~count[0];
+  end
+
+  for (genvar k = 1; k < 8; k++) begin : ripple
+    always_ff @(negedge count[k-1] or negedge clear_n) begin
+      if (!clear_n) count[k] <= 1'b0;
+      else count[k] <= ~count[k];
+    end
+  end
+
+endmodule
+
+// Count gate for the read step
+// Synthesis keeps it a module of its own, because it otherwise moves the gate behind the
+// adder's first stage, which then follows every count.
+(* keep_hierarchy *)
+module read_gate (
+    input  logic [7:0] count,
+    input  logic       show,
+    output logic [7:0] shown
+);
+
+  assign shown = count & {8{show}};
+
+endmodule
+
+// Latch clock gate
+// Synthesis maps it to the kit's gate cell through the flow's clock gate module.
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE gate (
+      .CK (clk),
+      .E  (enable),
+      .GCK(gated)
+  );
+`else
+  logic enable_latched;
+
+  always_latch if (!clk) enable_latched = enable;
+  assign gated = clk & enable_latched;
+`endif
 
 endmodule

@@ -3,6 +3,8 @@
 import importlib.util
 import json
 import os
+import subprocess
+import sys
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -55,6 +57,21 @@ class SlackTest(unittest.TestCase):
         with self.assertRaises(flow.FlowError):
             flow.worst_slack("")
 
+    def test_missing_derate_fails(self):
+        print("a timing report that prints no derate must fail")
+        with self.assertRaises(flow.FlowError):
+            flow.worst_slack(read("flow_timing_no_derate.log"))
+
+    def test_weak_derate_fails(self):
+        print("a 2% late derate on cell delays is weaker than 5% and must fail")
+        with self.assertRaises(flow.FlowError):
+            flow.worst_slack(read("flow_timing_weak_derate.log"))
+
+    def test_weak_early_derate_fails(self):
+        text = read("flow_timing_hold_worse.log").replace("derate_early = 0.9500", "derate_early = 0.9800")
+        with self.assertRaises(flow.FlowError):
+            flow.worst_slack(text)
+
 
 class RouteTest(unittest.TestCase):
     def test_clean_route(self):
@@ -90,6 +107,17 @@ class PowerTest(unittest.TestCase):
     def test_truncated_report_fails(self):
         with self.assertRaises(flow.FlowError):
             flow.supply_current_ua(read("flow_power_truncated.log"), 1.8)
+
+
+class CommandTest(unittest.TestCase):
+    def test_missing_table_fails(self):
+        print("a missing VCO table stops the flow script with a non-zero exit before the flow runs")
+        result = subprocess.run([sys.executable, os.path.join(HERE, "..", "flow", "run.py"), "--table",
+                                 "flow/notable.table", "--work", os.path.join(HERE, "..", "build", "flow_test")],
+                                capture_output=True, text=True, timeout=60)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("calibration_current_ua", result.stdout)
+        self.assertNotIn("running flow.log", result.stdout)
 
 
 if __name__ == "__main__":
