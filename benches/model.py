@@ -654,7 +654,7 @@ def collect(folder, vdd, codes):
         raise MeasureError(f"pump currents of the wrong sign: up {pump_up:g} A, down {pump_dn:g} A")
     if abs(loop["filter_r1_a_ohm"] / loop["filter_r1_b_ohm"] - 1) > 0.01:
         raise MeasureError("the two filter runs disagree on R1")
-    print(f"model: precharge holds vctrl at {loop['vctrl_held_v']:.4f} V, open divider gives vmid "
+    print(f"model: hold switches keep vctrl at {loop['vctrl_held_v']:.4f} V, open divider gives vmid "
           f"{loop['vmid_open_v']:.4f} V", flush=True)
     close_offset = loop["vmid_held_v"] - loop["vctrl_held_v"]
     values = {

@@ -9,11 +9,11 @@ Vdd vdd 0 {vdd}
 
 * Mid-rail divider with the precharge off, as after the close
 Vopen open 0 0
-Xmidrail open vmid vctrl_mid c1top_mid vdd 0 midrail
+Xmidrail open open vmid vctrl_mid c1top_mid vdd 0 midrail
 
-* A second divider with the precharge on, as during calibration
+* A second divider with the hold switches on, as through the search
 Vheld held 0 {vdd}
-Xmidheld held vmid_held vctrl_held c1top_held vdd 0 midrail
+Xmidheld open held vmid_held vctrl_held c1top_held vdd 0 midrail
 
 * Bias and its loads, the VCO's reference diode in place of the VCO
 Xbias bias_ref bias_ref ib_vco ib_cp ib_buf vdd 0 bias

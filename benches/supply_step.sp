@@ -40,7 +40,7 @@ Xtrim0 t0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
 
 * References and the loop's analog blocks, as in the core
 Xbias bias_ref bias_ref ib_vco ib_cp ib_buf vdd 0 bias
-Xmidrail hold vmid vctrl c1top vdd 0 midrail
+Xmidrail hold hold vmid vctrl c1top vdd 0 midrail
 Xfilter vctrl c1top vdd 0 loop_filter
 Xpump up upb dn dnb vctrl vbuf ib_cp vdd 0 charge_pump
 Xbuffer vctrl vbuf vbuf ib_buf vdd 0 cp_buffer

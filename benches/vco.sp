@@ -6,7 +6,7 @@ Xcpd ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 Xbud ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Mid-rail block with the precharge off, as after the close
-Xmidrail 0 vmid vctrl vtune vdd 0 midrail
+Xmidrail 0 0 vmid vctrl vtune vdd 0 midrail
 
 * Control source on the loop filter's far node, so that vctrl sees R1 and C2
 Xfilter vctrl vtune vdd 0 loop_filter
