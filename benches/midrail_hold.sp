@@ -43,7 +43,7 @@ Xvco_en ring_on 0 0 vdd vdd vco_en sky130_fd_sc_hd__buf_1
 
 * Mid-rail and the blocks on the held node, as in the core
 Xmidrail prech hold vmid vctrl c1top vdd 0 midrail
-Xfilter vctrl c1top 0 loop_filter
+Xfilter vctrl c1top vdd 0 loop_filter
 Xbias bias_ref bias_ref ib_vco ib_cp ib_buf vdd 0 bias
 Xpump up upb dn dnb vctrl vbuf ib_cp vdd 0 charge_pump
 Xbuffer vctrl vbuf vbuf ib_buf vdd 0 cp_buffer
