@@ -24,14 +24,14 @@ CODES = 32
 # of settling. Every code step kicks the mirror's gate and summing nodes, and the period then
 # settles with a time constant near 70 ns whatever the bits switched, so a shorter wait does
 # not serve (design-failure note on the VCO trim settling). A gain run holds one code and steps
-# vctrl 100 mV either side after its window at vdd/2, and stops the ring early in its slot to
-# time the restart.
+# vctrl 25 mV and 100 mV either side after its window at vdd/2, and stops the ring early in
+# its slot to time the restart. The pair's gain is higher near balance than its chord over
+# 100 mV, and the loop works within about 20 mV of vmid, so the table keeps both.
 SETTLE_CODE = 300e-9
 SETTLE_TUNE = 150e-9
 WINDOW = 200e-9
-TUNE_STEP = 0.1
 MIDDLE_OFFSETS = (0.0,)
-TUNE_OFFSETS = (0.0, TUNE_STEP, -TUNE_STEP)
+TUNE_OFFSETS = (0.0, 0.025, -0.025, 0.1, -0.1)
 STOP_START = 20e-9
 STOP_WIDTH = 147.5e-9
 SCHEDULE_EDGE = 200e-12
@@ -464,10 +464,12 @@ def read_figures(text, names):
 
 # Loop
 def kv_at(points, vmid):
-    # Slope of the table at one code, from its lowest to its highest control voltage
-    (v_low, f_low), (v_high, f_high) = points[0], points[-1]
-    if not v_low < vmid < v_high:
+    # Slope of the table at one code, between its nearest points either side of vmid
+    below = [point for point in points if point[0] < vmid]
+    above = [point for point in points if point[0] > vmid]
+    if not below or not above:
         raise MeasureError("vmid lies outside the table's control range")
+    (v_low, f_low), (v_high, f_high) = below[-1], above[0]
     return (f_high - f_low) / (v_high - v_low)
 
 
@@ -717,7 +719,7 @@ def main():
               f"{environment('SIGNOFF_TEMP')} C, two ngspice processes at a time:", flush=True)
         print("model:   VCO with the core's bias, mid-rail divider and loads, codes 0 to 31 at "
               "vdd/2 (two runs of 8 us), then the code nearest 27.12 MHz and its neighbours at vdd/2 "
-              "and 100 mV either side, with the restart after vco_en (three runs of 1.2 us)", flush=True)
+              "and 25 mV and 100 mV either side, with the restart after vco_en (three runs of 1.9 us)", flush=True)
         print("model:   input buffer and doubler, clean carrier and flips at 0, 1, 20 and 30 ns (2.1 us)", flush=True)
         print("model:   PFD locked and with a missing reference edge (0.4 us)", flush=True)
         print("model:   data path with a flip each way (12.7 us)", flush=True)

@@ -5,8 +5,9 @@ The plan of the demodulator was reviewed before any circuit was designed, and ag
 second reading of the plan and the specification. Each finding below gives the failing case
 that was shown, its severity, the fix that the design carries, and the test or run that
 covers it. Findings R1 to R11 come from the first review, D1 and D2 from the second,
-R12 to R16 from the review of the first cut, and R17 to R21 from the review of the plan for
-the remaining work.
+R12 to R16 from the review of the first cut, R17 to R21 from the review of the plan for
+the remaining work, R22 to R32 from the review of the built specification, and R33 to R35
+from the review of the plan beyond the specification.
 A run named here is a sign-off bench (``signoff sim signoff/bpsk_demod.toml BENCH``) unless
 it says otherwise, and its figures are in the README.
 
@@ -210,3 +211,110 @@ it says otherwise, and its figures are in the README.
      - The planted layout slip removes the only via between one trim unit and its bit
        switch.
      - The fault of ``signoff/vco.toml``, caught by LVS.
+   * - R22
+     - R1 of 19 kOhm measures 17.3 kOhm at tt, which puts the crossover on the filter's zero
+       and leaves 34 to 39 degrees of phase margin. The lock at tt overshoots to -1.87 ns.
+     - serious
+     - R1 is two res_high_po segments of w=1 l=60, 39.7 kOhm at tt, with C1 and C2 kept, for
+       57 to 58 degrees at the three corners.
+     - Row loop_phase_margin on the model bench at every corner, printed at the crossings
+       by ``make crossings``; the lock, decode and ripple rows.
+   * - R23
+     - The supply row passes by 1.4 uA on a 70 uA stand-in for the search logic, and the
+       precharge divider draws about 25 uA through the whole search.
+     - serious
+     - The precharge runs through reset and the settle step only, on its own enable from the
+       search logic. The logic gates the clocks of its step registers and window
+       synchronisers, ripples its counters and shows the counts to the compare only in its
+       read step. The whole-circuit benches carry the flow's new figure with 20% margin. The
+       pump and buffer bias stay on, because the supply goal is met without switching them.
+     - The flow's calibration current, the goal logic_load_margin_ua, and the goal
+       supply_current_typical_ua (at most 110 uA at tt) on the decode bench.
+   * - R24
+     - A supply step moves the VCO by half its gain, because vctrl's capacitors go to vss
+       while the pair compares it with vdd/2.
+     - serious
+     - C1, C2 and vmid's capacitor are split between vdd and vss, so vctrl and vmid move
+       alike. The bias current still follows a step of vdd at once, which leaves the VCO
+       shift over its row (design-failure note on the supply step).
+     - The supply_step bench and its row supply_rejection at every corner, with the planted
+       fault filter_c1_to_vss; ``make supply-step`` decodes with a 20 mV step during data,
+       outside CI. The row is listed in ``signoff/pending``.
+   * - R25
+     - The bias follower has 78 mV at ss_cold and 52 mV at ss_cold with low passives, where
+       the OTA output sits at 0.10 V and the loop gain falls to 9.7 dB.
+     - serious
+     - LVT diode and sinks, the follower four 8/1 units.
+     - Rows bias_follower_headroom, bias_ota_output and bias_loop_gain at every corner,
+       printed at the crossings; vco_trim_step, vco_range_low and vco_range_high.
+   * - R26
+     - Block benches drive their blocks from ideal sources and light loads.
+     - serious
+     - The vco bench takes vmid from the mid-rail block, vctrl through the loop filter and the
+       trims from kit buffers; the bias bench loads its sinks with the pump, buffer and VCO;
+       the cp_buffer bench biases pump and buffer from the bias block; the PFD drives a pump.
+     - The block rows at every corner.
+   * - R27
+     - The VCO's layout script routes by maze search and leaves edge devices unmatched.
+     - moderate
+     - Not done here. Routes written as tracks, one stage drawn once, and dummy columns are
+       the next drawn-block work.
+     - Listed in ``signoff/pending``.
+   * - R28
+     - The model's VCO saw the filter's voltage plus its decay term during a pump pulse, and
+       the PFD model counted the tap-to-reset delay twice.
+     - serious
+     - The VCO's base is the filter's voltage less its decay term, and the time-out resets
+       at the tap, whose phase already holds that delay.
+     - ``tests/test_model_equations.py`` against the closed-form R1-C1-C2 step response and
+       the DN pulse of a missing reference edge.
+   * - R29
+     - Lock time at tt sits on the 32-cycle floor and cannot judge the model or a setting.
+     - serious
+     - The lock bench and the model print the phase error at cycles 1, 8, 16, 32, 64, 128
+       and 256 after the close and the peak. The settings part moves to the comparison of
+       ``make tight``, which the next cost work remakes.
+     - The goal model_trajectory_difference_ns at tt (at most 0.3 ns) and the stretch rows at
+       every corner.
+   * - R30
+     - The logic bench missed a swapped last-cleared register and a missing round after a
+       kept last trial.
+     - moderate
+     - Two cases whose last trial is kept, rounding up and down. Each of the two mutants
+       gives one failure.
+     - logic_bench_failures.
+   * - R31
+     - The sign-off took 372 CPU minutes and stopped before its second configuration.
+     - serious
+     - The model's VCO table is every code at vmid plus the gain at three codes, and its decks
+       run with KLU. ``make signoff`` runs every configuration and fails at the end. The rest
+       of the cost is the next cost work.
+     - The README's cost table and ``cpu_budget`` in ``signoff/pending``.
+   * - R32
+     - Documents lagged the design.
+     - moderate
+     - The documents follow the sign-off run named in the README. The crossings record is
+       remade at the final settings with the next cost work.
+     - ``doc/crossings.md`` names the run that made it.
+   * - R33
+     - A trajectory criterion of 0.1 ns may reject the settings in use and judges nothing that
+       a row sees.
+     - serious
+     - Settings are to be accepted on the same code and bit errors, the frequency at the
+       close within 0.05% and the phase after cycle 32 within 0.3 ns of the tight run.
+     - The next cost work, through ``make tight``.
+   * - R34
+     - New rows add runs after the budget is closed.
+     - serious
+     - The README's table prices each bench, corner and fault run. The supply-step decode
+       runs outside CI, and the new rows sit on short block benches.
+     - The README's cost table and the CI run's CPU total.
+   * - R35
+     - With the precharge off, the search would hold vmid, the bias reference, on a leaking
+       node that moves 2 to 3 mV by the close at ff_hot.
+     - serious
+     - The bias has its own always-on vdd/2. The hold switches join vctrl, C1 and vmid on the
+       1.8 MOhm divider, and the precharge divider is set on vdd/2 within a fraction of a
+       millivolt so that the node hardly relaxes.
+     - The midrail_hold bench and its row midrail_hold_drift at every corner; lock and model
+       print vmid less vctrl at the close.

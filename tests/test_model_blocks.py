@@ -118,7 +118,7 @@ class VcoTableTest(unittest.TestCase):
         slots = bench.gain_slots(9)
         result = bench.vco_table(self.record(slots), slots)
         points = result["table"][9]
-        self.assertEqual([round(v - VDD / 2, 3) for v, _ in points], [-0.1, 0.0, 0.1])
+        self.assertEqual([round(v - VDD / 2, 3) for v, _ in points], [-0.1, -0.025, 0.0, 0.025, 0.1])
         for vctrl, hertz in points:
             expected = 20e6 + 9e6 + 17e6 * (vctrl - VDD / 2)
             self.assertAlmostEqual(hertz / expected, 1, delta=5e-4)
@@ -146,8 +146,8 @@ class VcoTableTest(unittest.TestCase):
         self.assertIn("Vt0 trim_src0 0 dc 1.8", text)
         self.assertIn("Vt1 trim_src1 0 dc 0", text)
         self.assertIn("Vt2 trim_src2 0 dc 1.8", text)
-        self.assertIn("sweep_end=1.2000e-06", text)
-        self.assertIn("5.0000e-07 0.9 5.0020e-07 1", text)
+        self.assertIn("sweep_end=1.9000e-06", text)
+        self.assertIn("5.0000e-07 0.9 5.0020e-07 0.925", text)
 
     def test_code_out_of_order(self):
         slots = bench.gain_slots(9)
@@ -296,6 +296,12 @@ class LoopTest(unittest.TestCase):
         self.assertAlmostEqual(bench.kv_at(points, 0.9), 20e6)
         with self.assertRaises(MeasureError):
             bench.kv_at(points, 1.2)
+
+    def test_kv_near_vmid(self):
+        print("model bench: Kv from the points nearest vmid, not the chord", flush=True)
+        points = [(0.8, 25e6), (0.875, 26.5e6), (0.9, 27e6), (0.925, 27.6e6), (1.0, 29e6)]
+        self.assertAlmostEqual(bench.kv_at(points, 0.9), 22e6)
+        self.assertAlmostEqual(bench.kv_at(points, 0.91), 24e6)
 
 
 class ParameterFileTest(unittest.TestCase):
