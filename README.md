@@ -78,7 +78,7 @@ Longer runs are make targets outside CI: `make tight` compares the simulator set
 | carrier_out | output | recovered 13.56 MHz carrier |
 | cal_done | output | high once the trim is set and the loop is closed |
 
-The minimum reset width of 4 us comes from the precharge of the loop filter. From power-up, the 39 kOhm precharge divider needs 4 us of reset plus the 32-cycle settle step to bring vctrl within 5 mV of vmid before the first search window.
+The minimum reset width of 4 us comes from the precharge of the loop filter. From power-up, the 2 x 18 kOhm precharge divider needs 4 us of reset plus the 32-cycle settle step to bring vctrl, C1 and vmid within a fraction of a millivolt of vdd/2 before the first search window. The divider then turns off, and the hold switches keep the three nodes on the 1.8 MOhm mid-rail divider, where they move by less than 0.3 mV up to the close (midrail_hold bench).
 
 ## Blocks
 
@@ -91,12 +91,12 @@ Each block is one subcircuit in `circuits/`, and `circuits/core.sp` joins them. 
 | pfd | pfd.sp | data-high flip-flops, reset pulse of at least 2.2 ns, DN time-out fired by the ring tap's edge |
 | charge pump | charge_pump.sp | current steering, 2.5 uA up and down, idle current into vbuf |
 | buffer | cp_buffer.sp | unity-gain OTA that holds vbuf at vctrl |
-| loop filter | loop_filter.sp | R1 19 kOhm with C1 56 pF, C2 5 pF |
+| loop filter | loop_filter.sp | R1 39.7 kOhm in two segments with C1 56 pF, C2 5 pF, both split between vdd and vss |
 | VCO | vco.sp | pair against vmid, base current, 5-bit trim, five current-starved stages, tap for the time-out; drawn by `layout/vco.py` |
 | divider | divider.sp | static master-slave toggle flip-flop |
 | data path | data_path.sp | XOR, RC low-pass, Schmitt slicer |
-| bias | bias.sp | vdd/2 across a poly resistor, held by a small loop |
-| mid-rail | midrail.sp | 1.8 MOhm divider for vmid, switched 78 kOhm divider that precharges vctrl, C1 and vmid |
+| bias | bias.sp | its own vdd/2 across a poly resistor, held by a small loop, LVT sinks |
+| mid-rail | midrail.sp | 1.8 MOhm divider for vmid, a switched 36 kOhm divider that precharges vctrl, C1 and vmid in reset and the settle step, and hold switches that keep them one node through the search |
 | retime | retime.sp | hold and vco_en retimed on the falling edge of ref2x, latch clock gates for the logic |
 
 ## Layout
@@ -111,8 +111,8 @@ The VCO with its V-to-I stage and trim array is drawn by one klayout.db script, 
 
 | Step | Carrier cycles | Action |
 |---|---|---|
-| reset | | trim = 10000, hold = 1, vco_en = 1, clk_en = 1, cal_done = 0 |
-| settle | 32 | vctrl and the VCO settle |
+| reset | | trim = 10000, hold = 1, prech = 1, vco_en = 1, clk_en = 1, cal_done = 0 |
+| settle | 32 | vctrl and the VCO settle, prech falls at its end |
 | bit 4 to bit 0 | 5 x (32 + 4) | set the bit, count VCO half cycles over 32 carrier cycles, clear the bit if the count exceeds 128 |
 | round | 0 | keep c or c + 1, whichever count lies nearer 128 |
 | stop | 2 | vco_en = 0 |
