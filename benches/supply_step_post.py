@@ -17,15 +17,29 @@ SMALLEST_STEP = 5e-3
 
 
 def supply_steps(time, supply):
-    # Return the times and directions of the supply's steps, crossing halfway between its levels
+    # Return the times and directions of the supply's steps: a step is a move from below a quarter of
+    # the way between the levels to above three quarters (or back), timed at its last crossing of the
+    # halfway level, so that the ring's current spikes on the edge cannot count as further steps
     low, high = np.percentile(supply, [2, 98])
     if high - low < SMALLEST_STEP:
         raise waveform.MeasureError(f"the supply moves by {(high - low) * 1e3:.2f} mV, no step")
     level = 0.5 * (low + high)
-    steps = [(moment, "up") for moment in waveform.crossings(time, supply, level, "rise")]
-    steps += [(moment, "down") for moment in waveform.crossings(time, supply, level, "fall")]
+    band = 0.25 * (high - low)
+    state = np.where(supply > level + band, 1, np.where(supply < level - band, -1, 0))
+    settled = np.nonzero(state)[0]
+    changes = settled[1:][np.diff(state[settled]) != 0]
+    rises = waveform.crossings(time, supply, level, "rise")
+    falls = waveform.crossings(time, supply, level, "fall")
+    steps = []
+    for index in changes:
+        direction = "up" if state[index] > 0 else "down"
+        candidates = rises if direction == "up" else falls
+        candidates = candidates[candidates <= time[index]]
+        if len(candidates) == 0:
+            raise waveform.MeasureError(f"no crossing of the halfway level before the step at {time[index] * 1e6:.3f} us")
+        steps.append((float(candidates[-1]), direction))
     if len(steps) != 2 or {direction for _, direction in steps} != {"up", "down"}:
-        raise waveform.MeasureError(f"{len(steps)} supply crossings, one step up and one down expected")
+        raise waveform.MeasureError(f"{len(steps)} supply steps, one up and one down expected")
     return sorted(steps)
 
 

@@ -85,6 +85,25 @@ class ShiftTest(unittest.TestCase):
         with self.assertRaises(waveform.MeasureError):
             supply_step_post.supply_steps(waves["time"], waves["v(vdd)"])
 
+    def test_spike_on_the_edge_is_one_step(self):
+        print("a 3 mV spike that crosses the halfway level twice on the falling edge is still one step down")
+        waves = step_record((30e6, 30e6, 30e6))
+        time, supply = waves["time"], waves["v(vdd)"].copy()
+        spike = (time > STEP_DOWN + 5e-9) & (time < STEP_DOWN + 5.1e-9)
+        supply[spike] = 1.813
+        self.assertGreater(len(waveform.crossings(time, supply, 1.81, "fall")), 1)
+        steps = supply_step_post.supply_steps(time, supply)
+        self.assertEqual([direction for _, direction in steps], ["up", "down"])
+        self.assertAlmostEqual(steps[1][0], STEP_DOWN + 5.1e-9, delta=0.05e-9)
+
+    def test_bounce_past_the_band_fails(self):
+        print("a supply that comes back above three quarters after the step down is a third step, which fails")
+        waves = step_record((30e6, 30e6, 30e6))
+        time, supply = waves["time"], waves["v(vdd)"].copy()
+        supply[(time > STEP_DOWN + 100e-9) & (time < STEP_DOWN + 150e-9)] = 1.818
+        with self.assertRaises(waveform.MeasureError):
+            supply_step_post.supply_steps(time, supply)
+
     def test_stopped_vco_fails(self):
         print("a VCO that stops before the last window is an error")
         waves = step_record((30e6, 30e6, 30e6))

@@ -24,28 +24,53 @@ carrier_in ─► input_buffer ─┬─► doubler (RC delay, Schmitt, AOI XOR)
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| VCO frequency error after calibration | within 4% | +0.36% (code 10) | -0.48% (code 20) | -1.93% (code 4) | cal |
-| VCO frequency error after calibration, five mismatch samples | within 4% | -1.63% to +0.44% (codes 8 to 10) | | | cal |
-| Calibration time from reset release | at most 20 us | 15.77 us | 15.77 us | 15.76 us | cal |
-| Lock time from the end of calibration | at most 15 us | 1.18 us | 5.38 us | 7.19 us | lock |
+| VCO frequency error after calibration | within 4% | -1.11% (code 9) | +0.15% (code 20) | -0.15% (code 4) | cal |
+| VCO frequency error after calibration, five mismatch samples | within 4% | -0.59% to +1.23% (codes 5 to 13) | | | cal |
+| Calibration time from reset release | at most 20 us | 15.76 us | 15.77 us | 15.76 us | cal |
+| Lock time from the end of calibration | at most 15 us | 3.98 us | 5.79 us | 1.29 us | lock |
 | Bit errors, 6-bit pattern at 330 kb/s | 0 | 0 | 0 | 0 | decode |
 | Bit errors, 1,024-bit pseudorandom pattern at 330 kb/s (model) | 0 | 0 | 0 | 0 | model |
-| Control-voltage ripple at a phase flip | at most 25 mV | 11.8 mV | 9.2 mV | 14.8 mV | decode |
-| Supply current, largest phase average | at most 150 uA at tt | 148.6 uA | 137.8 uA | 169.2 uA | decode |
-| Model's lock time against the transistors' (goal) | within 20% at tt | 1.18 us, +0.08% | 5.64 us | 3.84 us | model |
+| Control-voltage ripple at a phase flip | at most 25 mV | 13.0 mV | 10.2 mV | 16.9 mV | decode |
+| Supply current, largest phase average | at most 150 uA at tt | 86.0 uA | 77.3 uA | 104.6 uA | decode |
+| Model's lock time against the transistors' (goal) | within 20% at tt | 4.17 us, +4.7% | 5.31 us | 1.36 us | model |
 | Bit errors at 660 kb/s (stretch) | 0 at tt | 0 | | | decode_fast |
 | Bit errors at 48% and 52% carrier duty | 0 | | | 0 and 0 | decode_duty |
-| Buffer phase margin over the control range | at least 60 deg | 89.3 deg | 89.6 deg | 88.9 deg | cp_buffer |
+| Buffer phase margin over the control range | at least 60 deg | 89.3 deg | 89.7 deg | 88.7 deg | cp_buffer |
 | Self-checking bench of the search logic, failures | 0 | 0 | | | logic |
 | Unknown outputs after reset in Icarus | 0 | 0 | | | logic |
 | Routing violations of the search logic | 0 | 0 | | | flow |
-| Worst slack at the slow and fast corners, 5% derate | at least 0 ns | 0.836 ns slow, 0.094 ns fast | | | flow |
+| Worst slack at the slow and fast corners, 5% derate | at least 0 ns | 0.848 ns slow, 0.099 ns fast | | | flow |
 
-Each figure comes from the sign-off run of CI's `.ci/run` on a clean clone of commit bc62701 on 2026-12-23 (`signoff run signoff/bpsk_demod.toml`, which ended SIGNOFF FAIL). Every row and goal passed in that run. Its fault check failed, because the data-path fault's model run at ff_hot stopped in the VCO table deck, where the trapezoidal rule had lost a divider toggle, so that run gave no figure (design-failure note on the model's VCO table and the divider). That deck now integrates with Gear like the whole-circuit decks; the model rows after that change are given under the table. The transistor figures simulate the extracted VCO (capacitance only) with every other block on the schematic, with junction areas and estimated wire loads on the nets between blocks, and with the search logic co-simulated in Icarus. The model's figures come from the real-number model with its parameters from block runs at the same corner, its VCO table from the extracted VCO. The logic's figures are RTL in Icarus, and the flow's come from the routed layout of the search logic. The supply current at ss_cold and ff_hot is printed by the same decode runs, where the specification holds it at tt only. It is the largest of the averages over calibration, lock and data, which is the calibration average at every corner, and it counts the search logic as a 70 uA load on vdd while the logic's clocks run. The flow's power analysis gives 68.5 uA for the routed logic at tt. Without that load the analog core draws 78.6 uA at tt during calibration.
+The project holds these margins of its own beyond the specification:
 
-After the model's VCO table deck moved to Gear, the model bench was rerun at each corner (`signoff sim signoff/bpsk_demod.toml model --corner CORNER --samples 0` on bc62701 with that one change): 0 bit errors on the pseudorandom pattern at every corner, lock times of 1.18 us at tt, 5.61 us at ss_cold and 3.76 us at ff_hot, and the same codes as before. With the planted data-path fault the same command in a patched copy counted 354 bit errors at ff_hot, where the CI run had no figure, and the CI run's fault runs counted 640 at tt and 668 at ss_cold.
+| Row or goal (project) | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Loop phase margin from the block figures | at least 50 deg | 58.4 deg | 57.6 deg | 58.3 deg | model |
+| VCO shift per volt of supply 1 us after a 20 mV step, loop open | at most 2 MHz/V | 15.3 (unmet) | 24.1 (unmet) | 5.1 (unmet) | supply_step |
+| Bias follower's source-drain voltage | at least 0.15 V | 0.328 V | 0.258 V | 0.402 V | bias |
+| Bias OTA output | at least 0.2 V | 0.447 V | 0.253 V | 0.673 V | bias |
+| Bias loop gain at 10 Hz | at least 25 dB | 36.0 dB | 34.5 dB | 36.0 dB | bias |
+| Drift of the held vctrl, C1 and vmid node up to the close | within 0.3 mV | -0.030 mV | -0.007 mV | -0.131 mV | midrail_hold |
+| Pump up to down mismatch, five mismatch samples | at most 10% | 1.6% to 5.4% | | | cp_buffer |
+| Supply current at tt (goal) | at most 110 uA | 86.0 uA | | | decode |
+| Largest difference of the model's phase error after the close from the transistors' (goal) | at most 0.3 ns at tt | 0.31 ns (unmet) | | | model, lock |
 
-The model and the transistors keep the same trim code at tt and ss_cold, and adjacent codes at ff_hot (5 against 4), where the model's lock time is therefore not comparable. The loop's phase margin from the block figures is 38.9 degrees at tt, 34.1 at ss_cold and 37.1 at ff_hot, below the 57 degrees of the plan. That finding stays open in `signoff/pending`, with every other row not met. The block benches (VCO, bias, doubler, PFD, buffer) and their figures at the three corners are in `doc/block_results.md`, and the datasheet in `doc/datasheet.md` gives the results as a user guide.
+Each figure comes from the sign-off run of CI's `.ci/run` on a clean clone of commit 965ac97 on 2026-12-24 (`signoff run signoff/bpsk_demod.toml`, which ended SIGNOFF OPEN, and `signoff run signoff/vco.toml`, which ended SIGNOFF PASS). Every row of the specification passed. What stayed open is listed in `signoff/pending`: the supply-step row, the planted fault that needs it, and the trajectory goal. The supply-step figure at ff_hot is missing from that run, because its measurement counted three crossings of the halfway level on the supply's falling edge, where the ring's current spikes; the 5.1 MHz/V above is the mended measurement (see the design-failure note on the supply step) run on that run's record.
+
+The transistor figures simulate the extracted VCO (capacitance only) with every other block on the schematic, with junction areas and estimated wire loads on the nets between blocks, and with the search logic co-simulated in Icarus. The model's figures come from the real-number model with its parameters from block runs at the same corner, its VCO table from the extracted VCO. The logic's figures are RTL in Icarus, and the flow's come from the routed layout of the search logic. The supply current at ss_cold and ff_hot is printed by the same decode runs, where the specification holds it at tt only. It is the largest of the averages over calibration, lock and data, which is the calibration average at every corner, and it counts the search logic as a 24 uA load on vdd while the logic's clocks run. The flow's power analysis gives 19.95 uA for the routed logic at tt, so the load carries 4.05 uA of margin.
+
+The model and the transistors keep the same trim code at every corner (9, 20 and 4). The loop's phase margin is 57.6 to 58.4 degrees over the three corners with R1 at 39.7 kOhm, and the lock time at tt no longer sits on the 32-cycle floor of the lock definition: the phase error after the close peaks at 5.69 ns, and the 32 cycles under 2 ns end 3.98 us after the close. The phase error after the close (lock bench, transistors, against the model):
+
+| Cycle after the close | 1 | 8 | 16 | 32 | 64 | 128 | 256 | peak |
+|---|---|---|---|---|---|---|---|---|
+| tt, transistors, ns | 1.96 | 4.46 | 5.51 | 5.31 | 2.73 | 0.45 | -0.10 | 5.69 |
+| tt, model, ns | 1.94 | 4.15 | 5.42 | 5.45 | 3.04 | 0.64 | 0.05 | 5.72 |
+| ss_cold, transistors, ns | 7.03 | 6.48 | 4.34 | 0.41 | -2.89 | -1.87 | -0.07 | 7.11 |
+| ss_cold, model, ns | 6.75 | 5.57 | 3.65 | 0.36 | -2.37 | -1.59 | 0.00 | 6.65 |
+| ff_hot, transistors, ns | -2.56 | -1.28 | -0.30 | 0.65 | 0.57 | -0.23 | -0.16 | -2.36 |
+| ff_hot, model, ns | -2.64 | -1.58 | -0.26 | 0.98 | 0.79 | 0.12 | 0.03 | -2.55 |
+
+The block benches (VCO, bias, doubler, PFD, buffer, mid-rail hold, supply step) and their figures at the three corners are in `doc/block_results.md`, and the datasheet in `doc/datasheet.md` gives the results as a user guide.
 
 ## Getting started
 
@@ -58,9 +83,9 @@ Two commands do all the set-up on a fresh machine:
 | `make main` | compiles the search logic, draws the VCO and runs the whole circuit decoding the 6-bit pattern at the typical corner, then prints the sent and decoded bits |
 | `make test` | runs the measurement tests, then `signoff run` whole on every configuration in `signoff/` |
 
-Both install NumPy into a private environment under `build/venv` first. `make main` says what it simulates before it starts and takes about 30 minutes on one core. `make bench BENCH=vco CORNER=ff_hot` runs one bench at one corner. CI runs `.ci/run`, which installs make if it is missing, checks the tools and then calls `make test`.
+Both install NumPy into a private environment under `build/venv` first. `make main` says what it simulates before it starts and takes about 33 minutes on one core (the decode run at tt took 33.0 minutes in CI's run of 965ac97 with all 8 cores busy). `make bench BENCH=vco CORNER=ff_hot` runs one bench at one corner. CI runs `.ci/run`, which installs make if it is missing, checks the tools and then calls `make test`.
 
-Longer runs are make targets outside CI: `make tight` compares the simulator settings with a tight run, `make crossings` runs the benches at the crossings of the corners, `make jitter` estimates the VCO's period jitter from a `.noise` run, `make plots` draws the datasheet's plots from the records of the last sign-off run (it installs matplotlib into the private environment), and `make layout-png` draws the layout picture in `doc/`.
+Longer runs are make targets outside CI: `make tight` compares the simulator settings with a tight run, `make crossings` runs the benches at the crossings of the corners, `make supply-step` decodes the 6-bit pattern at tt with vdd stepped up by 20 mV at 50 us, between the third and the last flip, and prints the loop's phase error around the step (about 35 CPU minutes), `make jitter` estimates the VCO's period jitter from a `.noise` run, `make plots` draws the datasheet's plots from the records of the last sign-off run (it installs matplotlib into the private environment), and `make layout-png` draws the layout picture in `doc/`.
 
 ## Sign-off
 
@@ -122,11 +147,11 @@ The VCO with its V-to-I stage and trim array is drawn by one klayout.db script, 
 
 The real-number SystemVerilog model under `model/` carries the 1,024-bit pseudorandom pattern, which is far too long for the transistors. It runs the search logic `rtl/cal_search.sv` unchanged in Icarus, with one module for each block: the doubler's delayed branch as an RC node into a Schmitt trigger with two thresholds, the PFD with its reset pulse and DN time-out, the pump's up and down currents, the loop filter solved exactly between events, the VCO from its table of frequency against code and control voltage, the divider, and the data path's low-pass and slicer. The loop starts from the retimed close with the ring's measured start delay.
 
-The model bench (`benches/model.py`) takes every parameter from block runs that it makes at the corner, through the configuration's netlists: the VCO table on the extracted VCO with the core's own bias, mid-rail divider and loads, the ring's restart delay, the doubler's time constant and thresholds, the PFD's delay, reset pulse and time-out, the pump currents, the loop filter, the divider delay and the data path bench. It prints the model's lock time, the bit errors on the pattern, the frequency error left at the close, the first cycle's phase error, the loop's phase margin from the block figures, and the largest difference between the model's ref2x edges around a flip and the doubler's.
+The model bench (`benches/model.py`) takes every parameter from block runs that it makes at the corner, through the configuration's netlists: the VCO table on the extracted VCO with the core's own bias, mid-rail divider and loads, the ring's restart delay, the doubler's time constant and thresholds, the PFD's delay, reset pulse and time-out, the pump currents, the loop filter, the divider delay and the data path bench. The VCO table is the 32 codes at vmid, each after 300 ns of settling over a 200 ns window, in two decks of 16 codes, and the gain at the code nearest 27.12 MHz and its two neighbours, each at vmid and 25 mV and 100 mV either side of it; Kv comes from the points nearest vmid, where the loop works. The model's VCO follows the filter's voltage less the decay term of its series branch, and the PFD's time-out counts its delay once, as tests/test_model_equations.py checks against the closed-form step response. It prints the model's lock time, the bit errors on the pattern, the frequency error left at the close, the phase error after the close at cycles 1, 8, 16, 32, 64, 128 and 256 and its peak (as the lock bench does on the transistors), vmid less vctrl at the close, the loop's phase margin from the block figures, and the largest difference between the model's ref2x edges around a flip and the doubler's. A goal holds the largest difference between the model's phase error and the transistors' at tt to 0.3 ns.
 
 ## Search logic
 
-The search logic has a self-checking testbench around the model's VCO in Icarus (`benches/logic/`): calibration at a slow, a typical and a fast VCO table, the rounding between c and c + 1 with unequal errors in both orders, codes 0 and 31, freerun raised after cal_done, the minimum reset width and a second reset during data. A reset test fails on any unknown output. `flow/run.py` takes the logic through OpenROAD-flow-scripts on sky130hd, times the routed design at the slow and the fast corner with a 5% derate, and estimates the logic's current during calibration from a power analysis with the activity of a gate-level simulation of the routed netlist. Every whole-circuit bench carries that current as a 70 uA load on vdd while the logic's clocks run, and a goal of the configuration holds the load above the flow's figure.
+The search logic has a self-checking testbench around the model's VCO in Icarus (`benches/logic/`): calibration at a slow, a typical and a fast VCO table, the rounding between c and c + 1 with unequal errors in both orders, codes 0 and 31, freerun raised after cal_done, the minimum reset width and a second reset during data. A reset test fails on any unknown output. `flow/run.py` takes the logic through OpenROAD-flow-scripts on sky130hd, times the routed design at the slow and the fast corner with a 5% derate, and estimates the logic's current during calibration from a power analysis with the activity of a gate-level simulation of the routed netlist. The step registers and the window synchronisers load through clock gates, the counters ripple and show their counts to the compare only in its read step, and the compare is frozen outside that step, so that the flow gives 19.95 uA at tt, from the activity of a gate-level run against the model's VCO table at tt, taken from the extracted VCO (`flow/vco_tt.table`). Every whole-circuit bench carries the logic as a 24 uA load on vdd while its clocks run, and a goal of the configuration holds the load above the flow's figure (4.05 uA of margin in CI's run of 965ac97). `flow/timing.tcl` prints the 5% derate that it applies, and the flow's report fails without that line.
 
 ## Simulation settings
 
@@ -156,25 +181,37 @@ At tt the loop locks in exactly the 32 cycles that the lock definition needs, so
 
 ## Simulation cost
 
-One simulated microsecond of the whole circuit at tt takes about 33 s of CPU on one core (decode bench at tt, 58.2 us in 31.8 minutes, in the sign-off run of CI's `.ci/run` on a clean clone of bc62701, extracted VCO, with all 8 cores busy). On a quiet machine the same deck at ff_hot took 28 s per microsecond (1,648 s for 58.2 us). The minutes of each bench and corner in that sign-off run, each run on one thread, except the model bench, whose VCO table runs as two processes, and the flow, which uses 2 cores:
+CI's `make test` on a clean clone of 965ac97 (2026-12-24, 8 cores, empty HOME) took 468.6 CPU minutes (465.5 user and 3.1 system) and 93.2 minutes of wall time: 2.7 minutes for the measurement tests and the layout, 88.6 for `signoff run signoff/bpsk_demod.toml` (78.5 for its rows, 10.2 for its planted faults) and 2.0 for `signoff run signoff/vco.toml`. The table gives the minutes of each run in that sign-off, from the times of its run folder. Each ngspice run is one thread, and with all 8 cores busy its wall time is a little above its CPU time; the model bench runs its VCO table as two processes and prints its own CPU time, and the flow uses 2 cores.
 
 | Bench | tt | ss_cold | ff_hot | Other runs |
 |---|---|---|---|---|
-| decode | 31.8 | 30.4 | 33.5 | |
-| decode_duty | | | 27.3 and 28.2 | 48% and 52% duty |
-| decode_fast | 24.3 | | | |
-| lock | 19.4 | 18.3 | 20.2 | |
-| cal | 10.4 | 9.8 | 11.4 | 10.2 to 10.7 for each of five mismatch samples |
-| model | 8.7 | 8.1 | 8.2 | wall minutes of two processes |
-| vco | 2.1 | 2.0 | 2.3 | |
-| pfd | 1.2 | 1.2 | 1.2 | |
-| doubler | 0.6 | 0.6 | 0.6 | 0.5 to 0.6 for each mismatch sample |
-| flow | 2.9 | | | 2 cores |
-| bias, cp_buffer, logic | under 0.1 each | | | |
+| decode | 33.0 | 31.0 | 35.8 | |
+| decode_duty | | | 30.6 and 32.8 | 48% and 52% duty |
+| decode_fast | 27.3 | | | |
+| lock | 20.4 | 20.6 | 22.1 | |
+| cal | 19.8 | 17.2 | 19.5 | 19.3, 20.1, 18.3, 21.0 and 18.7 for the five mismatch samples |
+| model, CPU of its block runs | 8.9 | 7.6 | 9.4 | plus about 1 minute of Icarus each |
+| vco | 2.7 | 2.8 | 3.0 | |
+| pfd | 3.1 | 2.7 | 3.0 | |
+| supply_step | 2.3 | 2.1 | 2.3 | |
+| midrail_hold | 0.3 | 0.4 | 0.4 | |
+| doubler | 0.6 | 0.8 | 0.5 | 0.5 for each of five mismatch samples |
+| flow | 2.6 | | | wall minutes on 2 cores |
+| bias, cp_buffer, logic | under 0.1 each | | | cp_buffer also at five mismatch samples |
+| fault data_path_lowpass_cap (model at three corners) | 7.7 | 7.2 | 8.1 | CPU of the block runs |
+| fault filter_c1_to_vss (supply_step at three corners) | 2.3 | 2.2 | 2.3 | |
+| fault doubler_inverting_schmitt (doubler at three corners) | 0.6 | 0.7 | 0.6 | |
+| fault search_compare (logic) | 0.1 | | | |
 
-The planted faults rerun their rows: the model bench at three corners and the doubler and logic benches, 620 s of wall time in all.
+The calibration bench ran 21 us of simulated time in about 19 minutes, 57 s of CPU per simulated microsecond, where the decode bench ran 58 us at 34 s per microsecond; in the run of bc62701 the same bench took 10.4 minutes. Its cost per microsecond nearly doubled with the changes of 965ac97's margins work, and which change did it is not yet measured. The cal runs are a third of the total.
 
-CI's `make test` in that run took 371.7 CPU minutes (369.4 user and 2.3 system) and 73.4 minutes of wall time on 8 cores, of which the specification check of `signoff/bpsk_demod.toml` took 61.4 minutes and its planted faults 10.3. It stopped at the failed fault check of that configuration (see below), so `signoff/vco.toml` did not run there; its own run takes a few minutes. That is far over the budget of 200 CPU minutes, which a machine of 2 cores needs to finish CI's sign-off within 120 minutes, and over the specification's aim of 30 minutes of wall time on 8 cores. On 2 cores the run would take over three hours and CI would time out. The budget stands in `signoff/pending` with that figure.
+What the margins work changed in the cost, from that run against the run of bc62701:
+
+- The model's VCO table, cut from a sweep of every code over the control range to the 32 codes at vmid and the gain at three codes, took 431 to 562 s of CPU for the block runs at each corner against 908 s at tt before, about 6 CPU minutes saved in each of the six model runs (three corners and the planted data-path fault). It did not reach 4 CPU minutes a corner: each code needs 300 ns of settling after its trim changes (design-failure note on the model VCO table's short settling).
+- The supply_step rows cost 6.7 minutes and their planted fault 6.8; the midrail_hold rows 1.1; the bias bench's new rows nothing measurable.
+- The decode and lock runs, whose decks did not change, took 1 to 2 minutes more each than before.
+
+The whole run is far over the budget of 200 CPU minutes, which a machine of 2 cores needs to finish CI's sign-off within 120 minutes, and over the specification's aim of 30 minutes of wall time on 8 cores. The budget stands in `signoff/pending` with that figure.
 
 | Attempt | Effect |
 |---|---|
@@ -184,6 +221,7 @@ CI's `make test` in that run took 371.7 CPU minutes (369.4 user and 2.3 system) 
 | lock window cut to 32 us and cal window to 21 us | about 10% less for those benches, kept |
 | trapezoidal rule in place of Gear | 0.78 of the time, but lost divider toggles at ff_hot, withdrawn |
 | PFD redrawn from 104 to 51 transistors, VCO from 149 to 78, logic buffers from buf_2 to buf_1 | about a quarter fewer devices in the core, kept |
+| model VCO table at vmid and three gain codes | about 6 CPU minutes less per model run, kept |
 
 Each transistor costs time at every step and the VCO runs throughout, so what remains is the number of devices on the paths that run for the whole record and the time step that the ring's edges need.
 

@@ -10,25 +10,30 @@ and the sign-off run repeats every one of them. You can rerun one with `make ben
 
 ## Block rows
 
-Every block row of `signoff/bpsk_demod.toml` and its included limits is met at the three corners.
+Every block row of the specification is met at the three corners in the sign-off run of CI's `.ci/run` on a clean clone of 965ac97 (extracted VCO, every other block on the schematic), where the VCO bench takes vmid from the mid-rail block, vctrl through the loop filter and its trims from kit buffers, the bias bench sinks into its consumers' diodes, the pump of the cp_buffer bench is biased from the bias block, and the PFD drives the pump's switches. The project's own supply-step row is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| vco_trim_step | at most 5% | 3.06 | 2.31 | 3.66 |
-| vco_range_low | at most 25.83 MHz | 20.59 | 17.26 | 22.13 |
-| vco_range_high | at least 28.48 MHz | 44.74 | 35.50 | 51.76 |
-| vco_tap_phase | 0.7 to 0.85 T | 0.786 | 0.792 | 0.784 |
+| vco_trim_step | at most 5% | 2.84 | 2.22 | 3.49 |
+| vco_range_low | at most 25.83 MHz | 20.07 | 15.56 | 23.35 |
+| vco_range_high | at least 28.48 MHz | 42.05 | 33.16 | 50.49 |
+| vco_tap_phase | 0.7 to 0.85 T | 0.764 | 0.770 | 0.760 |
 | doubler_edge_offset | at most 1 ns | 0.33 | 0.48 | 0.25 |
-| pfd_reset_pulse | at least 2.2 ns | 3.36 | 4.54 | 2.64 |
-| pfd_timeout_width | at most 0.85 T | 0.807 | 0.812 | 0.804 |
-| pfd_timeout_end | at most 0.95 T | 0.823 | 0.834 | 0.816 |
+| pfd_reset_pulse | at least 2.2 ns | 3.37 | 4.55 | 2.65 |
+| pfd_timeout_width | at most 0.85 T | 0.808 | 0.813 | 0.805 |
+| pfd_timeout_end | at most 0.95 T | 0.822 | 0.833 | 0.816 |
 | pfd_spurious_pulses | 0 | 0 | 0 | 0 |
-| pfd_settled_low | at most 0.2 V | 0.000 | 0.000 | 0.000 |
-| pfd_settled_high | at least 1.6 V | 1.800 | 1.709 | 1.890 |
-| bias_phase_margin | at least 60 deg | 90.0 | 92.3 | 89.5 |
-| cp_buffer_phase_margin | at least 60 deg | 89.3 | 89.6 | 88.9 |
+| pfd_settled_low | at most 0.2 V | 0.000 | 0.001 | 0.000 |
+| pfd_settled_high | at least 1.6 V | 1.800 | 1.710 | 1.890 |
+| bias_phase_margin | at least 60 deg | 89.5 | 89.9 | 89.2 |
+| cp_buffer_phase_margin | at least 60 deg | 89.3 | 89.7 | 88.7 |
+| bias_follower_headroom (project) | at least 0.15 V | 0.328 | 0.258 | 0.402 |
+| bias_ota_output (project) | at least 0.2 V | 0.447 | 0.253 | 0.673 |
+| bias_loop_gain (project) | at least 25 dB | 36.0 | 34.5 | 36.0 |
+| midrail_hold_drift (project) | within 0.3 mV | -0.030 | -0.007 | -0.131 |
+| supply_rejection (project) | at most 2 MHz/V | 15.3 | 24.1 | 5.1 |
 
-The bias and cp_buffer benches run no transient, so they give the figures of the earlier settings (Gear integration, trtol 20) unchanged. The transient benches moved little. The largest changes were the VCO's msb_step_lsb at tt (0.95 before, 0.97 after, schematic VCO), the doubler's missing edges at ss_cold (3 before, 2 now), the input buffer's current at ff_hot (1.26 before, 1.29 uA now) and the PFD's current at ff_hot (6.35 before, 6.29 uA now).
+The supply_rejection figure at ff_hot comes from that run's record measured again after the measurement was mended (design-failure note on the supply step). The tables in the sections below are older: each names the commit and the bench as they were when it was made, before the block benches were fed through their neighbours, and they are not yet remade.
 
 ## VCO and bias
 

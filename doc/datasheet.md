@@ -18,7 +18,7 @@ Sample data_out once per bit, three quarters of the way into the bit, and take t
 | Supply | 1.71 V to 1.89 V |
 | Temperature | -10 C to 85 C |
 
-The minimum reset width comes from the precharge of the loop filter. From power-up, the 39 kOhm precharge divider needs 4 us of reset and the 32-cycle settle step to bring vctrl within 5 mV of mid-rail before the first search window.
+The minimum reset width comes from the precharge of the loop filter. From power-up, the 2 x 18 kOhm precharge divider needs 4 us of reset and the 32-cycle settle step to bring vctrl, C1 and vmid within a fraction of a millivolt of mid-rail before the first search window. The divider then turns off, and hold switches keep the three nodes on the 1.8 MOhm mid-rail divider up to the close.
 
 ## Ports
 
@@ -36,45 +36,47 @@ The minimum reset width comes from the precharge of the loop filter. From power-
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VCO error after calibration | within 4% | +0.36% (code 10) | -0.48% (code 20) | -1.93% (code 4) |
-| VCO error after calibration, five mismatch samples | within 4% | -1.63% to +0.44% | | |
-| Calibration time from reset release | at most 20 us | 15.77 us | 15.77 us | 15.76 us |
-| Lock time from the end of calibration | at most 15 us | 1.18 us | 5.38 us | 7.19 us |
+| VCO error after calibration | within 4% | -1.11% (code 9) | +0.15% (code 20) | -0.15% (code 4) |
+| VCO error after calibration, five mismatch samples | within 4% | -0.59% to +1.23% | | |
+| Calibration time from reset release | at most 20 us | 15.76 us | 15.77 us | 15.76 us |
+| Lock time from the end of calibration | at most 15 us | 3.98 us | 5.79 us | 1.29 us |
 | Bit errors, 6-bit pattern at 330 kb/s | 0 | 0 | 0 | 0 |
 | Bit errors, 6-bit pattern at 48% and 52% carrier duty | 0 | | | 0 and 0 |
 | Bit errors, 6-bit pattern at 660 kb/s | 0 at tt (stretch) | 0 | | |
 | Bit errors, 1,024-bit pseudorandom pattern at 330 kb/s (model) | 0 | 0 | 0 | 0 |
-| Control-voltage ripple at a phase flip | at most 25 mV | 11.8 mV | 9.2 mV | 14.8 mV |
-| Model's lock time | within 20% of the transistors' at tt | 1.18 us | 5.61 us | 3.76 us |
+| Control-voltage ripple at a phase flip | at most 25 mV | 13.0 mV | 10.2 mV | 16.9 mV |
+| Model's lock time | within 20% of the transistors' at tt | 4.17 us | 5.31 us | 1.36 us |
+| Loop phase margin from the block figures | at least 50 deg (project) | 58.4 deg | 57.6 deg | 58.3 deg |
+| VCO shift per volt of supply 1 us after a 20 mV step | at most 2 MHz/V (project), unmet | 15.3 MHz/V | 24.1 MHz/V | 5.1 MHz/V |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -10 C) and ff_hot (ff, 1.89 V, 85 C), with the kit's resistors and capacitors high at ss and low at ff. Five mismatch samples with fixed seeds run at tt. Every figure except the model's comes from the transistors, with the VCO extracted from its layout and the other blocks on the schematic, in the sign-off run of CI on a clean clone of bc62701. The model's figures come from the real-number model with its parameters from block runs at the same corner, rerun on bc62701 after the VCO table deck moved to Gear. Runs at the crossings of the corners (slow and hot, fast and cold, fast and hot at 1.71 V, passives against transistors) are recorded in `doc/crossings.md`.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -10 C) and ff_hot (ff, 1.89 V, 85 C), with the kit's resistors and capacitors high at ss and low at ff. Five mismatch samples with fixed seeds run at tt. Every figure except the model's comes from the transistors, with the VCO extracted from its layout and the other blocks on the schematic, in the sign-off run of CI on a clean clone of 965ac97. The model's figures come from the real-number model with its parameters from block runs at the same corner, in the same run. The supply-step figure at ff_hot comes from that run's record, measured again after the measurement was mended (the run itself lost it to a spike on the supply's edge). Runs at the crossings of the corners (slow and hot, fast and cold, fast and hot at 1.71 V, passives against transistors) are recorded in `doc/crossings.md`.
 
 ## Supply current
 
 | Phase | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Calibration, analog core | 78.6 uA | 67.8 uA | 99.2 uA |
-| Calibration, search logic (flow estimate at tt) | 68.5 uA | | |
-| Lock | 51.5 uA | 46.1 uA | 64.5 uA |
-| Data | 51.6 uA | 46.0 uA | 64.0 uA |
+| Calibration, analog core | 62.0 uA | 53.3 uA | 80.6 uA |
+| Calibration, search logic (flow estimate at tt) | 19.95 uA | | |
+| Lock | 52.7 uA | 46.9 uA | 65.5 uA |
+| Data | 52.8 uA | 47.0 uA | 65.7 uA |
 
-The specification limits the supply current to 150 uA at tt. The largest phase average is calibration, 148.6 uA at tt with the search logic counted as a 70 uA load while its clocks run, which lies above the 68.5 uA that the power analysis of the routed logic gives at tt. The logic's clocks stop at the close, so lock and data draw the analog core alone. The averages come from the decode runs of the sign-off run named above, and the logic's figure from the flow bench in the same run.
+The specification limits the supply current to 150 uA at tt. The largest phase average is calibration, 86.0 uA at tt with the search logic counted as a 24 uA load while its clocks run, which lies 4.05 uA above the 19.95 uA that the power analysis of the routed logic gives at tt. The logic's step registers load through clock gates and its counters ripple, and its clocks stop at the close, so lock and data draw the analog core alone. The averages come from the decode runs of the sign-off run named above, and the logic's figure from the flow bench in the same run.
 
 ## VCO
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Frequency at code 0, vctrl at mid-rail | 19.78 MHz | 15.43 MHz | 22.90 MHz |
-| Frequency at code 31 | 41.50 MHz | 32.88 MHz | 49.62 MHz |
-| Largest step between codes | 2.81% | 2.20% | 3.43% |
-| Kv | 17.2 MHz/V | 10.5 MHz/V | 18.7 MHz/V |
-| Restart delay from vco_en | 20.6 ns | 20.3 ns | 20.7 ns |
+| Frequency at code 0, vctrl at mid-rail | 20.07 MHz | 15.56 MHz | 23.35 MHz |
+| Frequency at code 31 | 42.05 MHz | 33.16 MHz | 50.49 MHz |
+| Largest step between codes | 2.84% | 2.22% | 3.49% |
+| Kv | 17.7 MHz/V | 10.8 MHz/V | 19.2 MHz/V |
+| Restart delay from vco_en | 20.7 ns | 20.0 ns | 20.8 ns |
 
-These come from the VCO bench on the extracted VCO, in the same sign-off run.
+These come from the VCO bench on the extracted VCO, fed through the mid-rail block, the loop filter and kit buffers on its trims, in the same sign-off run; the restart delay comes from the model bench's block run there.
 
 ![VCO frequency against trim code](fvco_code.png)
 
-The VCO's period jitter is an estimate, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. `make jitter` runs `.noise` on the bias, the tuning pair and the trim mirror at code 10 and tt with the ring held, refers the noise at the starvers' gate node back to vctrl by its low-frequency gain, turns it into frequency noise through the extracted VCO's Kv (17.2 MHz/V), and integrates it over one period's sinc window. It gives 79 ps rms of period jitter free running (from 1 kHz) and 72 ps above the loop's natural frequency of 150 kHz, which is what the locked loop leaves. The noise of the ring's own switching devices is not in this estimate. The noise deck runs on the schematic VCO, because it reads an internal node by name.
+The VCO's period jitter is an estimate, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. `make jitter` runs `.noise` on the bias, the tuning pair and the trim mirror at code 10 and tt with the ring held, refers the noise at the starvers' gate node back to vctrl by its low-frequency gain, turns it into frequency noise through the extracted VCO's Kv (17.2 MHz/V on 27c3c38), and integrates it over one period's sinc window. It gives 79 ps rms of period jitter free running (from 1 kHz) and 72 ps above the loop's natural frequency of 150 kHz, which is what the locked loop leaves. The noise of the ring's own switching devices is not in this estimate. The noise deck runs on the schematic VCO, because it reads an internal node by name.
 
 ## Lock and decode
 
@@ -96,9 +98,10 @@ The VCO with its V-to-I stage and trim array is drawn (72.7 um by 39.7 um). Its 
 
 | Figures | Run | View |
 |---|---|---|
-| Results, supply current, VCO | `signoff run signoff/bpsk_demod.toml` in CI on bc62701 | extracted VCO, other blocks schematic |
-| Model figures | model bench rerun on bc62701 with its VCO table deck at Gear | model, with block runs on the extracted VCO |
-| Period jitter | `make jitter` on 27c3c38 | schematic noise deck, Kv of the extracted VCO |
+| Results, supply current, VCO | `signoff run signoff/bpsk_demod.toml` in CI on 965ac97 | extracted VCO, other blocks schematic |
+| Model figures | the model bench in the same run | model, with block runs on the extracted VCO |
+| Supply step at ff_hot | `python3 benches/supply_step_post.py` on that run's record, after the measurement was mended | extracted VCO, other blocks schematic |
+| Period jitter | `make jitter` on 27c3c38, before the bias block gained its own divider; not rerun since | schematic noise deck, Kv of the extracted VCO |
 | Plots | `make plots` on the records of the CI run | as above |
 
 `make plots` draws the three plots from the records that the sign-off run leaves in `build/signoff/bpsk_demod/spec`, and `make layout-png` draws the layout.
