@@ -62,12 +62,17 @@ clean:
 	rm -rf build spec
 
 # Compare the whole-circuit settings with a tight run, outside CI
-# Four runs in parallel: decode at ff_hot with 52% duty and lock at tt, each at the
-# settings in use and at tolerance 1, reltol 1e-4 and 50 ps steps. The tight runs take
-# 80 to 100 minutes each, past the benches' own time-outs, so the configuration is
-# copied with three times the patience. Decode starts its pattern at 30 us, because the
-# tight run at 40 us stopped on a time step too small at the pattern's first breakpoint.
+# Lock at tt and ff_hot and decode at ff_hot with 52% duty, each at the settings in use (or
+# at the ones that SETTINGS proposes, for example SETTINGS="--at max_step=0.3e-9") and at
+# tolerance 1, reltol 1e-4 and 50 ps steps; six runs in parallel, one thread each. The tight
+# runs take about 75 (lock) and 125 (decode) CPU minutes, past the benches' own time-outs,
+# so the configuration is copied with three times the patience. Decode starts its pattern
+# at 30 us, because the tight run at 40 us stopped on a time step too small at the
+# pattern's first breakpoint. benches/tight_compare.py then holds each run to the tight one
+# on what the rows see; its tables of the phase error at every cycle go beside the runs.
 TIGHT := build/tight
+SETTINGS ?=
+TIGHT_RUN := $(TIGHT)/run$(subst $(eval) ,,$(subst --at ,_,$(SETTINGS)))
 build/tight.toml: signoff/bpsk_demod.toml
 	mkdir -p $(dir $@)
 	{ echo "patience = 3"; sed 's/--start 40e-6 --rate 330e3/--start 30e-6 --rate 330e3/' $<; } > $@.new
@@ -75,13 +80,37 @@ build/tight.toml: signoff/bpsk_demod.toml
 	mv $@.new $@
 
 tight: setup logic layout build/tight.toml
-	@echo "decode at ff_hot with 52% duty and lock at tt, in use and tight; about 100 minutes"
-	signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at data_start=30e-6 --out $(TIGHT)/decode > $(TIGHT)_decode.log 2>&1 & \
-	signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at data_start=30e-6 --at tight=1 --out $(TIGHT)/decode_tight > $(TIGHT)_decode_tight.log 2>&1 & \
-	signoff sim build/tight.toml lock --corner tt --samples 0 --out $(TIGHT)/lock > $(TIGHT)_lock.log 2>&1 & \
-	signoff sim build/tight.toml lock --corner tt --samples 0 --at tight=1 --out $(TIGHT)/lock_tight > $(TIGHT)_lock_tight.log 2>&1 & \
-	wait
-	@tail -n 4 $(TIGHT)_*.log
+	@echo "lock at tt and ff_hot and decode at ff_hot with 52% duty, at the settings in use$(if $(SETTINGS), changed by $(SETTINGS),)"
+	@echo "and tight; six runs at once, about 2 hours for the tight decode run"
+	mkdir -p $(TIGHT_RUN) $(TIGHT)/tight
+	status=0; \
+	key=$$(cat circuits/*.sp rtl/*.sv benches/harness.inc benches/lock.sp benches/decode.sp benches/decode.inc \
+	  benches/pattern.inc build/tight.toml | sha256sum | cut -c1-16); \
+	if test "$$(cat $(TIGHT)/tight/done 2>/dev/null)" != "$$key"; then \
+	  rm -rf $(TIGHT)/tight/lock $(TIGHT)/tight/decode $(TIGHT)/tight/done; \
+	  { signoff sim build/tight.toml lock --corner tt,ff_hot --samples 0 --at tight=1 -j 2 --out $(TIGHT)/tight/lock \
+	    > $(TIGHT)/tight/lock.log 2>&1; echo $$? > $(TIGHT)/tight/lock.status; } & \
+	  { signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at data_start=30e-6 \
+	    --at tight=1 --out $(TIGHT)/tight/decode > $(TIGHT)/tight/decode.log 2>&1; echo $$? > $(TIGHT)/tight/decode.status; } & \
+	fi; \
+	signoff sim build/tight.toml lock --corner tt,ff_hot --samples 0 $(SETTINGS) -j 2 --out $(TIGHT_RUN)/lock > $(TIGHT_RUN)/lock.log 2>&1 & \
+	signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at data_start=30e-6 $(SETTINGS) \
+	  --out $(TIGHT_RUN)/decode > $(TIGHT_RUN)/decode.log 2>&1 & \
+	wait; \
+	if test -f $(TIGHT)/tight/lock.status && test -f $(TIGHT)/tight/decode.status \
+	  && test "$$(cat $(TIGHT)/tight/lock.status $(TIGHT)/tight/decode.status)" = "$$(printf '0\n0')"; then \
+	  echo "$$key" > $(TIGHT)/tight/done; fi; \
+	for corner in tt:1.8 ff_hot:1.89; do \
+	  set -- $(TIGHT)/tight/lock/spec/lock/$${corner%%:*}_*; tight="$$1"; test $$# = 1 || status=1; \
+	  set -- $(TIGHT_RUN)/lock/spec/lock/$${corner%%:*}*; run="$$1"; test $$# = 1 || status=1; \
+	  echo "== lock at $${corner%%:*}: $$run against $$tight"; \
+	  python3 benches/tight_compare.py lock --vdd $${corner##*:} "$$tight" "$$run" --table "$$run/tight_compare.csv" || status=1; \
+	done; \
+	set -- $(TIGHT)/tight/decode/spec/decode/ff_hot*; tight="$$1"; test $$# = 1 || status=1; \
+	set -- $(TIGHT_RUN)/decode/spec/decode/ff_hot*; run="$$1"; test $$# = 1 || status=1; \
+	echo "== decode at ff_hot, 52% duty: $$run against $$tight"; \
+	python3 benches/tight_compare.py decode "$$tight" "$$run" || status=1; \
+	exit $$status
 
 # Crossings of the corners, outside CI
 # The crossings are extra corners in a configuration built under build/, because CI runs

@@ -74,21 +74,24 @@ Ccal_done cal_done 0 50f
 * Hold the step to 0.2 ns, because a 0.5 ns step made the divider chatter. Leave device
 * bypass off, because it moved the VCO's phase by 0.6 ns over the first 40 cycles after
 * the loop closed. tight = 1 gives the comparison run.
+* max_step is the largest step in use; a proposed change is tried with signoff's --at.
 .param tight = 0
+.param max_step = 0.2n
 .csparam tight = {tight}
+.csparam max_step = {max_step}
 .csparam stop_time = {stop_time}
 .control
 set num_threads=1
 if tight
   set xtrtol=1
   option trtol=1 reltol=1e-4 method=gear
-  let max_step = 50p
+  let step_limit = 50p
 else
   set xtrtol=7
   option klu method=gear
-  let max_step = 0.2n
+  let step_limit = max_step
 end
-tran $&max_step $&stop_time uic
+tran $&step_limit $&stop_time uic
 
 * Trim code kept by the search
 meas tran cal_end when v(cal_done)=0.9 rise=1

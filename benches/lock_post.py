@@ -53,11 +53,9 @@ def first_cycle(reference_edges, vco_edges, start):
     return float(vco_edges[0] - nearest)
 
 
-def trajectory(reference_edges, vco_edges, start, cycles=TRAJECTORY_CYCLES, span=PEAK_CYCLES):
-    # Return the phase error at the given cycles after the close, and the peak
+def cycle_errors(reference_edges, vco_edges, start, span=PEAK_CYCLES):
+    # Return the phase error at cycles 1 to span after the close
     # Cycle 1 is the reference edge nearest the first VCO edge after start, as in first_cycle.
-    # The peak is the error of largest size from cycle 2 to cycle span, so that the ring's
-    # restart from rest does not stand for the loop's overshoot.
     after = vco_edges[vco_edges > start]
     if len(after) == 0 or len(reference_edges) == 0:
         raise waveform.MeasureError("no VCO or reference edge after the close")
@@ -66,7 +64,14 @@ def trajectory(reference_edges, vco_edges, start, cycles=TRAJECTORY_CYCLES, span
     if len(reference_edges) < span:
         raise waveform.MeasureError(f"{len(reference_edges)} reference edges after the close, "
                                     f"fewer than {span}")
-    errors = phase_errors(reference_edges[:span], vco_edges)
+    return phase_errors(reference_edges[:span], vco_edges)
+
+
+def trajectory(reference_edges, vco_edges, start, cycles=TRAJECTORY_CYCLES, span=PEAK_CYCLES):
+    # Return the phase error at the given cycles after the close, and the peak
+    # The peak is the error of largest size from cycle 2 to cycle span, so that the ring's
+    # restart from rest does not stand for the loop's overshoot.
+    errors = cycle_errors(reference_edges, vco_edges, start, span)
     at = {cycle: float(errors[cycle - 1]) for cycle in cycles}
     later = errors[1:]
     return at, float(later[np.argmax(np.abs(later))])
