@@ -30,14 +30,30 @@ $(LOGIC): rtl/cal_search.sv rtl/cal_search_cosim.sv
 clean-logic:
 	rm -f $(LOGIC)
 
-# Run the whole circuit decoding the pattern at one corner
-MAIN := build/signoff/main_$(CORNER)
+# Run the whole circuit decoding the pattern at one corner, printing the simulated time
+# signoff writes the decode deck in a 2 ns run, whose own figures are not used; the deck's
+# stop time comes back once the two lines of that override are taken out, ngspice runs it
+# through benches/progress.py, and the decode bench's post command from the configuration
+# reads the record.
+MAIN := build/main_$(CORNER)
+MAIN_STOP := 58.18e-6
 main: setup logic layout
 	@echo "Simulating the whole circuit at $(CORNER) from power-up: 4 us of reset, calibration,"
-	@echo "lock, and six bits at 330 kb/s after a 40 us preamble, 58 us in all. This takes"
-	@echo "about 30 minutes on one core and prints nothing until it ends."
-	signoff sim signoff/bpsk_demod.toml decode --corner $(CORNER) --samples 0 --out $(MAIN)
-	@grep -h "bits" $(MAIN)/spec/decode/$(CORNER)/post.log
+	@echo "lock, and six bits at 330 kb/s after a 40 us preamble, 58.2 us in all. This takes"
+	@echo "about 30 minutes on one core and prints the simulated time once a minute."
+	rm -rf $(MAIN) && mkdir -p $(MAIN)
+	signoff sim signoff/bpsk_demod.toml decode --corner $(CORNER) --samples 0 --at stop_time=2e-9 \
+	  --out $(MAIN)/deck > $(MAIN)/deck.log 2>&1; \
+	set -- $(MAIN)/deck/spec/decode/$(CORNER)_*; test $$# = 1 && test -f "$$1/run.sp" \
+	  && test $$(grep -c '^\.param stop_time=2e-09$$' "$$1/run.sp") = 2 && cp -r "$$1" $(MAIN)/run
+	sed -i '/^\.param stop_time=2e-09$$/d' $(MAIN)/run/run.sp
+	cd $(MAIN)/run && python3 $(CURDIR)/benches/progress.py --log run.log --stop $(MAIN_STOP) -- ngspice -b run.sp
+	grep -q "^ngspice-[0-9]* done" $(MAIN)/run/run.log
+	vdd=$$(sed -n '1s/^\* run at [^,]*, \([0-9.]*\) V,.*/\1/p' $(MAIN)/run/run.sp) && test -n "$$vdd" && \
+	  post=$$(python3 -c 'import tomllib; print(*[b["post"] for b in tomllib.load(open("signoff/bpsk_demod.toml", "rb"))["bench"] if b["name"] == "decode"])') && \
+	  test -n "$$post" && \
+	  SIGNOFF_DIR=$(CURDIR)/$(MAIN)/run SIGNOFF_VDD=$$vdd bash -e -o pipefail -c "$$post" > $(MAIN)/run/post.log
+	@grep -h "bits\|bit_errors" $(MAIN)/run/post.log
 
 # Run one bench at one corner, for example make bench BENCH=vco CORNER=ff_hot
 bench: setup logic layout
@@ -64,15 +80,14 @@ clean:
 # Compare the whole-circuit settings with a tight run, outside CI
 # Lock at tt and ff_hot and decode at ff_hot with 52% duty, each at the settings in use (or
 # at the ones that SETTINGS proposes, for example SETTINGS="--at max_step=0.3e-9") and at
-# tolerance 1, reltol 1e-4 and 50 ps steps; six runs in parallel, one thread each. The tight
-# runs take about 75 (lock) and 125 (decode) CPU minutes, past the benches' own time-outs,
-# so the configuration is copied with three times the patience. Decode starts its pattern
-# at 30 us, because the tight run at 40 us stopped on a time step too small at the
-# pattern's first breakpoint. benches/tight_compare.py then holds each run to the tight one
-# on what the rows see; its tables of the phase error at every cycle go beside the runs.
+# tolerance 1, reltol 1e-4 and 50 ps steps, by benches/tight.sh: up to six runs at once, one
+# thread each, and a side whose circuits, decks and settings have not changed is not run
+# again. The tight runs take about 75 (lock) and 125 (decode) CPU minutes, past the benches'
+# own time-outs, so the configuration is copied with three times the patience. Decode
+# starts its pattern at 30 us, because the tight run at 40 us stopped on a time step too
+# small at the pattern's first breakpoint.
 TIGHT := build/tight
 SETTINGS ?=
-TIGHT_RUN := $(TIGHT)/run$(subst $(eval) ,,$(subst --at ,_,$(SETTINGS)))
 build/tight.toml: signoff/bpsk_demod.toml
 	mkdir -p $(dir $@)
 	{ echo "patience = 3"; sed 's/--start 40e-6 --rate 330e3/--start 30e-6 --rate 330e3/' $<; } > $@.new
@@ -81,36 +96,8 @@ build/tight.toml: signoff/bpsk_demod.toml
 
 tight: setup logic layout build/tight.toml
 	@echo "lock at tt and ff_hot and decode at ff_hot with 52% duty, at the settings in use$(if $(SETTINGS), changed by $(SETTINGS),)"
-	@echo "and tight; six runs at once, about 2 hours for the tight decode run"
-	mkdir -p $(TIGHT_RUN) $(TIGHT)/tight
-	status=0; \
-	key=$$(cat circuits/*.sp rtl/*.sv benches/harness.inc benches/lock.sp benches/decode.sp benches/decode.inc \
-	  benches/pattern.inc build/tight.toml | sha256sum | cut -c1-16); \
-	if test "$$(cat $(TIGHT)/tight/done 2>/dev/null)" != "$$key"; then \
-	  rm -rf $(TIGHT)/tight/lock $(TIGHT)/tight/decode $(TIGHT)/tight/done; \
-	  { signoff sim build/tight.toml lock --corner tt,ff_hot --samples 0 --at tight=1 -j 2 --out $(TIGHT)/tight/lock \
-	    > $(TIGHT)/tight/lock.log 2>&1; echo $$? > $(TIGHT)/tight/lock.status; } & \
-	  { signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at data_start=30e-6 \
-	    --at tight=1 --out $(TIGHT)/tight/decode > $(TIGHT)/tight/decode.log 2>&1; echo $$? > $(TIGHT)/tight/decode.status; } & \
-	fi; \
-	signoff sim build/tight.toml lock --corner tt,ff_hot --samples 0 $(SETTINGS) -j 2 --out $(TIGHT_RUN)/lock > $(TIGHT_RUN)/lock.log 2>&1 & \
-	signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at data_start=30e-6 $(SETTINGS) \
-	  --out $(TIGHT_RUN)/decode > $(TIGHT_RUN)/decode.log 2>&1 & \
-	wait; \
-	if test -f $(TIGHT)/tight/lock.status && test -f $(TIGHT)/tight/decode.status \
-	  && test "$$(cat $(TIGHT)/tight/lock.status $(TIGHT)/tight/decode.status)" = "$$(printf '0\n0')"; then \
-	  echo "$$key" > $(TIGHT)/tight/done; fi; \
-	for corner in tt:1.8 ff_hot:1.89; do \
-	  set -- $(TIGHT)/tight/lock/spec/lock/$${corner%%:*}_*; tight="$$1"; test $$# = 1 || status=1; \
-	  set -- $(TIGHT_RUN)/lock/spec/lock/$${corner%%:*}*; run="$$1"; test $$# = 1 || status=1; \
-	  echo "== lock at $${corner%%:*}: $$run against $$tight"; \
-	  python3 benches/tight_compare.py lock --vdd $${corner##*:} "$$tight" "$$run" --table "$$run/tight_compare.csv" || status=1; \
-	done; \
-	set -- $(TIGHT)/tight/decode/spec/decode/ff_hot*; tight="$$1"; test $$# = 1 || status=1; \
-	set -- $(TIGHT_RUN)/decode/spec/decode/ff_hot*; run="$$1"; test $$# = 1 || status=1; \
-	echo "== decode at ff_hot, 52% duty: $$run against $$tight"; \
-	python3 benches/tight_compare.py decode "$$tight" "$$run" || status=1; \
-	exit $$status
+	@echo "and tight; about 2 hours for the tight decode run, where it has to run"
+	bash benches/tight.sh $(TIGHT) $(SETTINGS)
 
 # Crossings of the corners, outside CI
 # The crossings are extra corners in a configuration built under build/, because CI runs
