@@ -104,6 +104,7 @@ tight: setup logic layout build/tight.toml
 # every configuration in signoff/ whole.
 CROSSINGS := ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
 CROSSINGS_OUT := build/crossings
+CROSSINGS_J ?= 7
 
 build/crossings.toml: signoff/bpsk_demod.toml benches/crossing_corners.toml
 	mkdir -p $(dir $@)
@@ -128,12 +129,16 @@ layout-png: layout/vco.py circuits/vco.sp
 # The VCO is simulated drawn, through its layout key. Each command runs even when one
 # before it misses a row, and the target fails at the end if any did.
 crossings: setup logic layout build/crossings.toml
-	@echo "block benches, cal and the model's phase margin at $(CROSSINGS), decode at 48% and 52% duty"
-	@echo "at tt and ss_cold, five mismatch samples of cal at ff_hot and ff_cold; about 4 CPU hours, 7 runs at a time"
+	@echo "block benches, the supply step, the held mid-rail node and the model's phase margin at $(CROSSINGS),"
+	@echo "cal there and five mismatch samples of cal at ff_hot and ff_cold, decode at 48% and 52% duty at"
+	@echo "tt and ss_cold; about 6 CPU hours, $(CROSSINGS_J) runs at a time"
 	status=0; \
-	signoff sim build/crossings.toml doubler pfd cp_buffer bias vco cal model --corner $(CROSSINGS) --samples 0 -j 7 --out $(CROSSINGS_OUT)/benches || status=1; \
-	signoff sim build/crossings.toml decode_duty --corner tt,ss_cold --at carrier_duty=0.48,0.52 --samples 0 -j 4 --out $(CROSSINGS_OUT)/duty || status=1; \
-	signoff sim build/crossings.toml cal --corner ff_hot,ff_cold --samples 5 -j 7 --out $(CROSSINGS_OUT)/mismatch || status=1; \
+	signoff sim build/crossings.toml doubler pfd cp_buffer bias vco supply_step midrail_hold model --corner $(CROSSINGS) \
+	  --samples 0 -j $(CROSSINGS_J) --out $(CROSSINGS_OUT)/benches || status=1; \
+	signoff sim build/crossings.toml cal --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_J) --out $(CROSSINGS_OUT)/cal || status=1; \
+	signoff sim build/crossings.toml cal --corner ff_hot,ff_cold --samples 5 -j $(CROSSINGS_J) --out $(CROSSINGS_OUT)/mismatch || status=1; \
+	signoff sim build/crossings.toml decode_duty --corner tt,ss_cold --at carrier_duty=0.48,0.52 --samples 0 -j 4 \
+	  --out $(CROSSINGS_OUT)/duty || status=1; \
 	exit $$status
 
 # Decode at tt with a 20 mV step of vdd between the third and the last flip, outside CI
