@@ -28,23 +28,14 @@ asearch [logic_clk_ref logic_clk_vco logic_rst_n logic_freerun]
 + [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_hold logic_prech logic_vco_en logic_clk_en
 + logic_cal_done] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_search.vvp"] delay=20p
+* The logic's outputs drive the core through the bridge's 200 ps ramps. Ten kit buffers
+* here, which stood for the logic's output cells, cost about 11% of the lock bench's CPU
+* time at tt (40 transistors evaluated at every step, switching only during the search),
+* and leaving them out moved its phase error after the close by at most 0.07 ns.
 aoutputs [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_hold logic_prech logic_vco_en logic_clk_en
 + logic_cal_done]
-+ [search_trim4 search_trim3 search_trim2 search_trim1 search_trim0 search_hold search_prech search_vco_en search_clk_en
-+ search_cal_done] from_logic
++ [trim4 trim3 trim2 trim1 trim0 hold_in prech vco_en_in clk_en cal_done] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
-
-* Logic outputs through kit buffers on the IP supply
-Xtrim4 search_trim4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
-Xtrim3 search_trim3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
-Xtrim2 search_trim2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
-Xtrim1 search_trim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
-Xtrim0 search_trim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
-Xhold search_hold 0 0 vdd vdd hold_in sky130_fd_sc_hd__buf_1
-Xprech search_prech 0 0 vdd vdd prech sky130_fd_sc_hd__buf_1
-Xvco_en search_vco_en 0 0 vdd vdd vco_en_in sky130_fd_sc_hd__buf_1
-Xclk_en search_clk_en 0 0 vdd vdd clk_en sky130_fd_sc_hd__buf_1
-Xcal_done search_cal_done 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_1
 
 * Core
 Xcore carrier_in rst_n trim4 trim3 trim2 trim1 trim0 hold_in prech vco_en_in clk_en
