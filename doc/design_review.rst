@@ -195,8 +195,9 @@ it says otherwise, and its figures are in the README.
      - The planted data-path slip draws the low-pass capacitor 95 um square instead of
        19 um, which slows the path past half a bit even at ff_hot (2.25 to 2.52 us on
        the data path bench). Ten times the area gave only about 1 us there.
-     - The fault data_path_lowpass_cap, which fails prbs_errors through the model's
-       data-path block run.
+     - The fault data_path_lowpass_cap, which fails the row data_path_delay_rise (at most
+       0.5 us, on the data path bench alone); the model's prbs_errors also fails with it
+       (636, 664 and 362 errors at tt, ss_cold and ff_hot in CI's run of 965ac97).
    * - R20
      - The crossings of the VCO and the calibration could be closed on the schematic VCO,
        whose capacitance moves every code.
