@@ -273,10 +273,12 @@ it says otherwise, and its figures are in the README.
      - Lock time at tt sits on the 32-cycle floor and cannot judge the model or a setting.
      - serious
      - The lock bench and the model print the phase error at cycles 1, 8, 16, 32, 64, 128
-       and 256 after the close and the peak. The settings part moves to the comparison of
-       ``make tight``, which the next cost work remakes.
+       and 256 after the close and the peak. ``make tight`` compares the lock bench at tt and
+       ff_hot and decode at ff_hot with the tight run cycle by cycle (``benches/tight.sh``,
+       ``benches/tight_compare.py``); on d8858b5 the settings in use pass at tt (0.283 ns)
+       and miss at ff_hot (0.609 ns, close frequency 0.142% off).
      - The goal model_trajectory_difference_ns at tt (at most 0.3 ns) and the stretch rows at
-       every corner.
+       every corner; the miss at ff_hot stands as sim_settings in ``signoff/pending``.
    * - R30
      - The logic bench missed a swapped last-cleared register and a missing round after a
        kept last trial.
@@ -288,14 +290,17 @@ it says otherwise, and its figures are in the README.
      - The sign-off took 372 CPU minutes and stopped before its second configuration.
      - serious
      - The model's VCO table is every code at vmid plus the gain at three codes, and its decks
-       run with KLU. ``make signoff`` runs every configuration and fails at the end. The rest
-       of the cost is the next cost work.
+       run with KLU. ``make signoff`` runs every configuration and fails at the end. The
+       harness drives the core from the logic's bridge without kit buffers (11% less on the
+       lock bench) and the data-path fault is caught on the data path bench alone; a larger
+       step and device bypass failed the comparison with the tight run.
      - The README's cost table and ``cpu_budget`` in ``signoff/pending``.
    * - R32
      - Documents lagged the design.
      - moderate
      - The documents follow the sign-off run named in the README. The crossings record is
-       remade at the final settings with the next cost work.
+       remade on d8858b5 and 05722b9 with the new rows at every crossing; its decode runs at
+       48% and 52% duty were not rerun.
      - ``doc/crossings.md`` names the run that made it.
    * - R33
      - A trajectory criterion of 0.1 ns may reject the settings in use and judges nothing that
@@ -303,7 +308,8 @@ it says otherwise, and its figures are in the README.
      - serious
      - Settings are to be accepted on the same code and bit errors, the frequency at the
        close within 0.05% and the phase after cycle 32 within 0.3 ns of the tight run.
-     - The next cost work, through ``make tight``.
+     - ``benches/tight_compare.py`` applies exactly these criteria, with tests; the README
+       gives both sides of each comparison and their commands.
    * - R34
      - New rows add runs after the budget is closed.
      - serious
