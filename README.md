@@ -155,29 +155,54 @@ The search logic has a self-checking testbench around the model's VCO in Icarus 
 
 ## Simulation settings
 
-Every whole-circuit deck takes its settings from one run block in `benches/harness.inc`. It runs at ngspice's default truncation tolerance of 7 for every device, the XSPICE bridges included (`set xtrtol=7`, because ngspice otherwise lowers trtol to 1 once an XSPICE device is present), with Gear integration, the KLU solver and the step held to 0.2 ns. Device bypass is off. `tight=1` gives the comparison run: tolerance 1 for every device, reltol 1e-4, Gear and 50 ps steps. `make tight` runs decode at ff_hot with 52% duty and lock at tt both ways, once and outside CI. Decode starts its pattern at 30 us there, 10 us earlier than the benches do, because the tight run with the pattern at 40 us stopped at 39.97 us with a time step too small at the pattern's first breakpoint, after 100 minutes of CPU.
+Every whole-circuit deck takes its settings from one run block in `benches/harness.inc`. It runs at ngspice's default truncation tolerance of 7 for every device, the XSPICE bridges included (`set xtrtol=7`, because ngspice otherwise lowers trtol to 1 once an XSPICE device is present), with Gear integration, the KLU solver and the step held to 0.2 ns (`max_step`, which a proposed setting can change with signoff's `--at`). Device bypass is off. `tight=1` gives the comparison run: tolerance 1 for every device, reltol 1e-4, Gear and 50 ps steps.
 
-| Bench | Settings in use | Tight run |
-|---|---|---|
-| decode, ff_hot, 52% duty, pattern at 30 us | 0 bit errors, code 4, ripple 9.67 mV, 99.23 uA in calibration | 0 bit errors, code 4, ripple 9.68 mV, 99.3 uA |
-| lock, tt | 1.179 us, code 10 | 1.18 us, code 10 |
+`make tight` (`benches/tight.sh`) runs lock at tt and ff_hot and decode at ff_hot with 52% duty, each at the settings in use, or at those that `SETTINGS` proposes, and at the tight settings, and `benches/tight_compare.py` holds each run to the tight one on what the rows see (design review, R29 and R33): the same trim code and bit errors, the VCO's frequency over the first four periods after the close within 0.05%, the ripple within 5%, and the phase error at every reference cycle from 33 to 300 after the close within 0.3 ns; the first cycle and the peak are printed and not judged. Decode starts its pattern at 30 us there, 10 us earlier than the benches do, because the tight run with the pattern at 40 us stopped at 39.97 us with a time step too small at the pattern's first breakpoint. Each side is kept by a key of the circuits, logic and decks, so a proposal reruns only its own side.
 
-The decode run at the settings in use is `signoff sim build/tight.toml decode --corner ff_hot --samples 0 --at carrier_duty=0.52 --at data_start=30e-6` on bc62701 (1,433 s of CPU), and its calibration current is given without the 70 uA load that stands for the search logic, which the tight run did not have. The lock run is `signoff sim signoff/bpsk_demod.toml lock --corner tt --samples 0` on f08e7ca (877 s). The tight runs are the same commands with `--at tight=1`, on 2a943cc, whose circuits are those of today, with the pattern at 30 us in the deck itself (7,484 s and 5,290 s of CPU). All four use the extracted VCO. `build/tight.toml` is the configuration with three times the patience and the decode post script's start at 30 us, which `make tight` writes. With the pattern at 40 us, Gear at the settings in use decodes at ff_hot with no error at 52% duty (ripple 14.89 mV) and at 48% (14.68 mV).
+The record below was made on d8858b5 (extracted VCO, other blocks on the schematic, with the harness's kit buffers on the logic's outputs, which a later commit took out), by `make tight` with the six runs at once next to other runs on the machine. The tight lock runs took about 6,070 CPU seconds each, the runs in use 1,193 (tt) and 1,244 (ff_hot).
 
-These settings were compared on the way:
+| Lock run | Code | Frequency after the close | Cycle 1 | Peak | Largest difference, cycles 33 to 300 | Verdict |
+|---|---|---|---|---|---|---|
+| tt, tight | 9 | -0.978% | +2.112 ns | +5.473 ns | | |
+| tt, in use | 9 | -1.016% (-0.037) | +1.962 ns | +5.685 ns | +0.283 ns at cycle 34 | kept |
+| ff_hot, tight | 4 | -0.410% | -2.422 ns | -2.278 ns | | |
+| ff_hot, in use | 4 | -0.553% (-0.142) | -2.563 ns | -2.364 ns | +0.609 ns at cycle 35 | **rejected** |
 
-| Settings | Lock at tt | Decode at ff_hot, 52% duty |
-|---|---|---|
-| trapezoidal, trtol 7, KLU, device bypass, 0.2 ns | 3.87 us | 0 errors, ripple 9.62 mV, 100.7 uA, pattern at 30 us |
-| the same with 0.1 ns steps | 4.17 us | |
-| the same at trtol 1 | 1.18 us | |
-| Gear with device bypass | 1.18 us | |
-| trapezoidal, trtol 7, KLU, no bypass, 0.2 ns | 3.28 us | 1 error, six skipped divider toggles in 30 us |
-| the same with SPARSE in place of KLU | 3.28 us | |
-| trapezoidal at 0.1 ns, or at trtol 1 | | no skipped toggle in 30 us |
-| Gear, trtol 7, KLU, no bypass, 0.2 ns (in use) | 1.179 us | 0 errors |
+The phase error of both lock runs against the tight ones, in ns:
 
-At tt the loop locks in exactly the 32 cycles that the lock definition needs, so a phase error of -2.01 ns against -1.98 ns at cycle 30 moves the lock time by 2 us. The trapezoidal runs without bypass followed the tight run's phase within 0.1 ns and fell on the wrong side of that step. The trapezoidal rule also stepped across vco_out's rising edge at ff_hot and lost divider toggles (design-failure note on the divider's false skip). A largest step of 0.5 ns made the divider chatter and cost 2 bit errors at tt, so it is not used.
+| Cycle | 1 | 8 | 16 | 32 | 33 | 48 | 64 | 96 | 128 | 192 | 256 | 300 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, tight | 2.112 | 4.453 | 5.370 | 5.026 | 4.875 | 3.791 | 2.616 | 1.082 | 0.365 | -0.078 | -0.160 | -0.171 |
+| tt, in use | 1.962 | 4.459 | 5.507 | 5.310 | 5.112 | 3.996 | 2.729 | 1.208 | 0.451 | -0.014 | -0.097 | -0.134 |
+| ff_hot, tight | -2.422 | -1.465 | -0.749 | 0.050 | 0.004 | 0.242 | 0.196 | 0.017 | -0.082 | -0.127 | -0.129 | -0.130 |
+| ff_hot, in use | -2.563 | -1.277 | -0.298 | 0.653 | 0.611 | 0.792 | 0.572 | 0.026 | -0.226 | -0.196 | -0.156 | -0.158 |
+
+Decode at ff_hot with 52% duty and the pattern at 30 us: the tight run (about 9,500 CPU seconds, 1,474,600 time points) and the run in use (about 2,030 s, 308,040 points) both decoded 1 1 1 0 0 1 with no error at code 4, with a ripple of 10.493 mV tight and 10.551 mV in use (+0.6%): kept.
+
+The settings in use therefore miss the test at ff_hot: the ring restarts at the close 0.14% slower than in the tight run, and the loop's answer to that start stays up to 0.61 ns apart from the tight run's for about 60 cycles. At tt they pass, with 0.28 ns. The lock times move little: 1.29 us at ff_hot both in use and tight, and 3.98 us at tt in use against 3.91 us tight, with the same codes. The settings are to change first, at any cost, and that change is not made yet: it stands in `signoff/pending` as sim_settings, with the candidates below.
+
+| Proposed setting, lock at ff_hot | Code | Frequency after the close | Largest difference, cycles 33 to 300 | CPU | Verdict |
+|---|---|---|---|---|---|
+| in use (0.2 ns, trtol 7) | 4 | -0.553% (-0.142) | +0.609 ns at cycle 35 | 1,244 s | rejected |
+| trtol 1 for every device, 0.2 ns | 4 | -0.549% (-0.138) | +0.473 ns at cycle 33 | 2,106 s | rejected |
+| largest step 0.1 ns, trtol 7 | 4 | -0.402% (+0.009) | +0.200 ns at cycle 42 | 1,765 s | kept at ff_hot |
+
+These ran on the same circuits as the tight run (d8858b5 with the harness's buffers), two at a time next to CI's sign-off run: `signoff sim build/tight.toml lock --corner ff_hot --samples 0 --at max_step=0.1e-9`, and the same with trtol 1 set in a copy of the harness. The tolerance does not help, the step does: 0.1 ns keeps the restart's frequency and the loop's answer at ff_hot, at about 1.4 times the CPU time of the settings in use (346,114 time points against 204,324).
+
+The 0.1 ns step also passes at tt (code 9, frequency after the close -1.001%, 0.023% off, phase within 0.124 ns at cycle 36; 1,641 CPU seconds, 342,666 time points). Its decode run at ff_hot was still running when this record was written. It is not adopted yet: at about 1.4 times the CPU time, CI's sign-off, which took 93 minutes on 8 cores at the settings in use, would pass CI's 120 minutes, so the change waits for the cost work that it makes more urgent.
+
+Levers for cost, each compared the same way (lock at tt, 3 at a time next to other runs):
+
+| Setting | Lock at tt against the tight run | CPU of the lock run | Verdict |
+|---|---|---|---|
+| in use | 0.283 ns, close frequency -0.037% | 1,193 s | kept at tt |
+| largest step 0.3 ns | 0.598 ns, close frequency -0.084%; 22% fewer time points | 1,173 s | rejected |
+| device bypass | 0.185 ns, close frequency -0.155% | 921 s | rejected |
+| harness without the ten kit buffers on the logic's outputs (circuit of the bench, not a setting) | 0.290 ns, close frequency -0.046%; within 0.07 ns of the run in use | 1,057 s | kept |
+
+Measured on the first 8 us of the cal deck at tt (`rusage all`, three runs at once): `option itl4=30` changed no count at all (58,343 time points, 237,059 iterations, 7,485 rejected), so the rejected points are truncation-error rejections and not Newton failures; a carrier made by a smooth B-source in place of the pulse's four breakpoints a period gave 2% fewer time points and the same CPU time (290 s against 288 s). Neither is used. Device evaluation took 64% of that run, factoring 12%.
+
+At tt the loop locks in 3.98 us now, no longer on the 32-cycle floor of the lock definition, but lock time still judges no setting: the phase error cycle by cycle does.
 
 ## Simulation cost
 

@@ -8,4 +8,4 @@ The ring restarts from rest at the close. At ff_hot its edges are fastest and a 
 
 ## Fix
 
-Not made yet. The settings are to tighten at the cost they need; the candidates measured at ff_hot are in the README under simulation settings, and the item stands in `signoff/pending` as sim_settings until a setting passes at tt and ff_hot and on the decode run, and the sign-off is run at it.
+Found, not yet adopted. trtol 1 at the same 0.2 ns step still missed at ff_hot (0.473 ns, 0.138%), so the tolerance is not the lever. A largest step of 0.1 ns at trtol 7 passed at ff_hot (0.200 ns, close frequency +0.009%) and at tt (0.124 ns, -0.023%), at about 1.4 times the CPU time of the lock run. At that cost CI's sign-off, 93 minutes on 8 cores at 0.2 ns, would pass CI's limit of 120 minutes, so the step stays at 0.2 ns until the cost work makes room, and the item stands in `signoff/pending` as sim_settings. Figures and commands are in the README under simulation settings.
