@@ -25,14 +25,14 @@ carrier_in ─► input_buffer ─┬─► doubler (RC delay, Schmitt, AOI XOR)
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | VCO frequency error after calibration | within 4% | -1.11% (code 9) | +0.15% (code 20) | -0.15% (code 4) | cal |
-| VCO frequency error after calibration, five mismatch samples | within 4% | -0.59% to +1.23% (codes 5 to 13) | | | cal |
+| VCO frequency error after calibration, five mismatch samples | within 4% | -1.80% to +0.35% (codes 7 to 10) | | | cal |
 | Calibration time from reset release | at most 20 us | 15.76 us | 15.77 us | 15.76 us | cal |
-| Lock time from the end of calibration | at most 15 us | 3.98 us | 5.79 us | 1.29 us | lock |
+| Lock time from the end of calibration | at most 15 us | 3.91 us | 5.86 us | 1.29 us | lock |
 | Bit errors, 6-bit pattern at 330 kb/s | 0 | 0 | 0 | 0 | decode |
 | Bit errors, 1,024-bit pseudorandom pattern at 330 kb/s (model) | 0 | 0 | 0 | 0 | model |
 | Control-voltage ripple at a phase flip | at most 25 mV | 13.0 mV | 10.2 mV | 16.9 mV | decode |
-| Supply current, largest phase average | at most 150 uA at tt | 86.0 uA | 77.3 uA | 104.6 uA | decode |
-| Model's lock time against the transistors' (goal) | within 20% at tt | 4.17 us, +4.7% | 5.31 us | 1.36 us | model |
+| Supply current, largest phase average | at most 150 uA at tt | 86.3 uA | 77.3 uA | 104.6 uA | decode |
+| Model's lock time against the transistors' (goal) | within 20% at tt | 4.17 us, +6.6% | 5.31 us | 1.36 us | model |
 | Bit errors at 660 kb/s (stretch) | 0 at tt | 0 | | | decode_fast |
 | Bit errors at 48% and 52% carrier duty | 0 | | | 0 and 0 | decode_duty |
 | Buffer phase margin over the control range | at least 60 deg | 89.3 deg | 89.7 deg | 88.7 deg | cp_buffer |
@@ -52,14 +52,15 @@ The project holds these margins of its own beyond the specification:
 | Bias loop gain at 10 Hz | at least 25 dB | 36.0 dB | 34.5 dB | 36.0 dB | bias |
 | Drift of the held vctrl, C1 and vmid node up to the close | within 0.3 mV | -0.030 mV | -0.007 mV | -0.131 mV | midrail_hold |
 | Pump up to down mismatch, five mismatch samples | at most 10% | 1.6% to 5.4% | | | cp_buffer |
-| Supply current at tt (goal) | at most 110 uA | 86.0 uA | | | decode |
-| Largest difference of the model's phase error after the close from the transistors' (goal) | at most 0.3 ns at tt | 0.31 ns (unmet) | | | model, lock |
+| Supply current at tt (goal) | at most 110 uA | 86.3 uA | | | decode |
+| Delay from a phase flip to data_out, rising and falling | at most 500 ns | 143 and 155 ns | 189 and 212 ns | 108 and 111 ns | data_path |
+| Largest difference of the model's phase error after the close from the transistors' (goal) | at most 0.3 ns at tt | 0.317 ns (unmet) | | | model, lock |
 
-Each figure comes from the sign-off run of CI's `.ci/run` on a clean clone of commit 965ac97 on 2026-12-24 (`signoff run signoff/bpsk_demod.toml`, which ended SIGNOFF OPEN, and `signoff run signoff/vco.toml`, which ended SIGNOFF PASS). Every row of the specification passed. What stayed open is listed in `signoff/pending`: the supply-step row, the planted fault that needs it, and the trajectory goal. The supply-step figure at ff_hot is missing from that run, because its measurement counted three crossings of the halfway level on the supply's falling edge, where the ring's current spikes; the 5.1 MHz/V above is the mended measurement (see the design-failure note on the supply step) run on that run's record.
+Each figure comes from the sign-off run of CI's `.ci/run` on a clean clone of commit 8494cbc on 2026-12-24 (`signoff run signoff/bpsk_demod.toml`, which ended SIGNOFF OPEN, and `signoff run signoff/vco.toml`, which ended SIGNOFF PASS), except the supply-step figure at ff_hot, which the run of 965ac97 lost to a spike on the supply's edge and its mended measurement then read from that run's record (5.1 MHz/V, design-failure note on the supply step); 8494cbc's run gives the same 5.07 MHz/V. Every row of the specification passed. What stayed open is listed in `signoff/pending`: the supply-step row, the planted fault that needs it, the trajectory goal, the settings that miss the tight run at ff_hot, and the CPU budget. Since 965ac97 the harness drives the core from the logic's bridge without kit buffers, which changed the mismatch draws of the five cal samples (-0.59% to +1.23% on 965ac97) and moved the lock time at tt from 3.98 to 3.91 us.
 
 The transistor figures simulate the extracted VCO (capacitance only) with every other block on the schematic, with junction areas and estimated wire loads on the nets between blocks, and with the search logic co-simulated in Icarus. The model's figures come from the real-number model with its parameters from block runs at the same corner, its VCO table from the extracted VCO. The logic's figures are RTL in Icarus, and the flow's come from the routed layout of the search logic. The supply current at ss_cold and ff_hot is printed by the same decode runs, where the specification holds it at tt only. It is the largest of the averages over calibration, lock and data, which is the calibration average at every corner, and it counts the search logic as a 24 uA load on vdd while the logic's clocks run. The flow's power analysis gives 19.95 uA for the routed logic at tt, so the load carries 4.05 uA of margin.
 
-The model and the transistors keep the same trim code at every corner (9, 20 and 4). The loop's phase margin is 57.6 to 58.4 degrees over the three corners with R1 at 39.7 kOhm, and the lock time at tt no longer sits on the 32-cycle floor of the lock definition: the phase error after the close peaks at 5.69 ns, and the 32 cycles under 2 ns end 3.98 us after the close. The phase error after the close (lock bench, transistors, against the model):
+The model and the transistors keep the same trim code at every corner (9, 20 and 4). The loop's phase margin is 57.6 to 58.4 degrees over the three corners with R1 at 39.7 kOhm, and the lock time at tt no longer sits on the 32-cycle floor of the lock definition: the phase error after the close peaks at 5.68 ns, and the 32 cycles under 2 ns end 3.91 us after the close. The phase error after the close (lock bench, transistors, on 965ac97 with the harness's buffers, against the model; without them the lock bench at tt moves by at most 0.07 ns after cycle 32):
 
 | Cycle after the close | 1 | 8 | 16 | 32 | 64 | 128 | 256 | peak |
 |---|---|---|---|---|---|---|---|---|
@@ -83,9 +84,9 @@ Two commands do all the set-up on a fresh machine:
 | `make main` | compiles the search logic, draws the VCO and runs the whole circuit decoding the 6-bit pattern at the typical corner, then prints the sent and decoded bits |
 | `make test` | runs the measurement tests, then `signoff run` whole on every configuration in `signoff/` |
 
-Both install NumPy into a private environment under `build/venv` first. `make main` says what it simulates before it starts and takes about 33 minutes on one core (the decode run at tt took 33.0 minutes in CI's run of 965ac97 with all 8 cores busy). `make bench BENCH=vco CORNER=ff_hot` runs one bench at one corner. CI runs `.ci/run`, which installs make if it is missing, checks the tools and then calls `make test`.
+Both install NumPy into a private environment under `build/venv` first. `make main` says what it simulates before it starts, prints the simulated time once a minute (from ngspice's own progress lines, through `benches/progress.py`), and takes about 30 minutes on one core: it took 38 minutes on 05722b9's parent with seven other runs on the machine, and the harness without its logic buffers takes about 11% less since. `make bench BENCH=vco CORNER=ff_hot` runs one bench at one corner. CI runs `.ci/run`, which installs make if it is missing, checks the tools and then calls `make test`.
 
-Longer runs are make targets outside CI: `make tight` compares the simulator settings with a tight run, `make crossings` runs the benches at the crossings of the corners, `make supply-step` decodes the 6-bit pattern at tt with vdd stepped up by 20 mV at 50 us, between the third and the last flip, and prints the loop's phase error around the step (about 35 CPU minutes), `make jitter` estimates the VCO's period jitter from a `.noise` run, `make plots` draws the datasheet's plots from the records of the last sign-off run (it installs matplotlib into the private environment), and `make layout-png` draws the layout picture in `doc/`.
+Longer runs are make targets outside CI: `make tight` compares the simulator settings with a tight run cycle by cycle (`make tight SETTINGS="--at max_step=0.1e-9"` for a proposal), `make crossings` runs the benches at the crossings of the corners, `make supply-step` decodes the 6-bit pattern at tt with vdd stepped up by 20 mV at 50 us, between the third and the last flip, and prints the loop's phase error around the step (about 35 CPU minutes), `make jitter` estimates the VCO's period jitter from a `.noise` run, `make plots` draws the datasheet's plots from the records of the last sign-off run (it installs matplotlib into the private environment), and `make layout-png` draws the layout picture in `doc/`.
 
 ## Sign-off
 
@@ -189,7 +190,7 @@ The settings in use therefore miss the test at ff_hot: the ring restarts at the 
 
 These ran on the same circuits as the tight run (d8858b5 with the harness's buffers), two at a time next to CI's sign-off run: `signoff sim build/tight.toml lock --corner ff_hot --samples 0 --at max_step=0.1e-9`, and the same with trtol 1 set in a copy of the harness. The tolerance does not help, the step does: 0.1 ns keeps the restart's frequency and the loop's answer at ff_hot, at about 1.4 times the CPU time of the settings in use (346,114 time points against 204,324).
 
-The 0.1 ns step also passes at tt (code 9, frequency after the close -1.001%, 0.023% off, phase within 0.124 ns at cycle 36; 1,641 CPU seconds, 342,666 time points). Its decode run at ff_hot was still running when this record was written. It is not adopted yet: at about 1.4 times the CPU time, CI's sign-off, which took 93 minutes on 8 cores at the settings in use, would pass CI's 120 minutes, so the change waits for the cost work that it makes more urgent.
+The 0.1 ns step also passes at tt (code 9, frequency after the close -1.001%, 0.023% off, phase within 0.124 ns at cycle 36; 1,641 CPU seconds, 342,666 time points). Its decode run at ff_hot with 52% duty decoded with no error at code 4 and a ripple of 10.574 mV (+0.8% against the tight run), in about 2,410 CPU seconds against about 2,030 at 0.2 ns: kept. It is not adopted yet: at about 1.4 times the CPU time, CI's sign-off, which took 93 minutes on 8 cores at the settings in use, would pass CI's 120 minutes, so the change waits for the cost work that it makes more urgent.
 
 Levers for cost, each compared the same way (lock at tt, 3 at a time next to other runs):
 
@@ -206,49 +207,47 @@ At tt the loop locks in 3.98 us now, no longer on the 32-cycle floor of the lock
 
 ## Simulation cost
 
-CI's `make test` on a clean clone of 965ac97 (2026-12-24, 8 cores, empty HOME) took 468.6 CPU minutes (465.5 user and 3.1 system) and 93.2 minutes of wall time: 2.7 minutes for the measurement tests and the layout, 88.6 for `signoff run signoff/bpsk_demod.toml` (78.5 for its rows, 10.2 for its planted faults) and 2.0 for `signoff run signoff/vco.toml`. The table gives the minutes of each run in that sign-off, from the times of its run folder. Each ngspice run is one thread, and with all 8 cores busy its wall time is a little above its CPU time; the model bench runs its VCO table as two processes and prints its own CPU time, and the flow uses 2 cores.
+CI's `make test` on a clean clone of 8494cbc (2026-12-24, 8 cores, empty HOME) took 458.5 CPU minutes (455.2 user and 3.3 system) and 102.8 minutes of wall time: about 2 minutes for the measurement tests and the layout, 98.3 for `signoff run signoff/bpsk_demod.toml` (its planted faults 4.6 of that) and 2.4 for `signoff run signoff/vco.toml`. Four runs of the settings comparison (the tight decode and three candidates, one thread each) shared the machine with it for most of that time, so its wall time and the minutes below are longer than on a quiet machine. CI's run of 965ac97, with nothing else on the machine, took 468.6 CPU minutes and 93.2 minutes of wall time.
+
+Minutes of wall time of each run in the sign-off of 8494cbc, from the times of its run folder, each ngspice run one thread, with up to twelve runs on 8 cores:
 
 | Bench | tt | ss_cold | ff_hot | Other runs |
 |---|---|---|---|---|
-| decode | 33.0 | 31.0 | 35.8 | |
-| decode_duty | | | 30.6 and 32.8 | 48% and 52% duty |
-| decode_fast | 27.3 | | | |
-| lock | 20.4 | 20.6 | 22.1 | |
-| cal | 19.8 | 17.2 | 19.5 | 19.3, 20.1, 18.3, 21.0 and 18.7 for the five mismatch samples |
-| model, CPU of its block runs | 8.9 | 7.6 | 9.4 | plus about 1 minute of Icarus each |
-| vco | 2.7 | 2.8 | 3.0 | |
-| pfd | 3.1 | 2.7 | 3.0 | |
-| supply_step | 2.3 | 2.1 | 2.3 | |
-| midrail_hold | 0.3 | 0.4 | 0.4 | |
-| doubler | 0.6 | 0.8 | 0.5 | 0.5 for each of five mismatch samples |
-| flow | 2.6 | | | wall minutes on 2 cores |
+| decode | 48.0 | 46.3 | 49.5 | |
+| decode_duty | | | 35.7 and 34.5 | 48% and 52% duty |
+| decode_fast | 38.2 | | | |
+| lock | 27.8 | 26.6 | 29.0 | |
+| cal | 17.2 | 16.2 | 18.1 | 16.8, 18.4, 17.8, 17.6 and 17.5 for the five mismatch samples |
+| model, CPU of its block runs | 9.9 | 8.8 | 11.7 | plus about 1 minute of Icarus each |
+| vco | 3.6 | 3.4 | 4.2 | |
+| pfd | 6.8 | 6.4 | 6.0 | |
+| supply_step | 5.2 | 4.3 | 4.2 | |
+| midrail_hold | 0.7 | 0.8 | 0.6 | |
+| data_path | 0.5 | 0.6 | 0.8 | |
+| doubler | 0.8 | 0.9 | 0.8 | 0.9 to 1.0 for each of five mismatch samples |
 | bias, cp_buffer, logic | under 0.1 each | | | cp_buffer also at five mismatch samples |
-| fault data_path_lowpass_cap (model at three corners) | 7.7 | 7.2 | 8.1 | CPU of the block runs |
-| fault filter_c1_to_vss (supply_step at three corners) | 2.3 | 2.2 | 2.3 | |
-| fault doubler_inverting_schmitt (doubler at three corners) | 0.6 | 0.7 | 0.6 | |
+| fault data_path_lowpass_cap (data_path at three corners) | 0.4 | 0.4 | 0.3 | |
+| fault filter_c1_to_vss (supply_step at three corners) | 2.3 | 2.3 | 2.2 | |
+| fault doubler_inverting_schmitt (doubler at three corners) | 0.7 | 0.7 | 0.5 | |
 | fault search_compare (logic) | 0.1 | | | |
 
-The calibration bench ran 21 us of simulated time in about 19 minutes, 57 s of CPU per simulated microsecond, where the decode bench ran 58 us at 34 s per microsecond; in the run of bc62701 the same bench took 10.4 minutes. Its cost per microsecond nearly doubled with the changes of 965ac97's margins work, and which change did it is not yet measured. The cal runs are a third of the total.
+Alone on the machine, one run at a time, the first 8 us of the cal deck at tt took 250 s of CPU (31 s a simulated microsecond), on 965ac97 and on bc62701 alike; with ten other runs, 288 s. CI's cal runs of 965ac97, eight at once at the start of the sign-off, averaged 57 s a microsecond, so the CPU time of a run depends on what else the machine runs, and the per-run minutes above are not CPU minutes. The 17 whole-circuit runs that the locked rows need (cal at three corners and five samples, lock at three corners, decode at three corners, two duty cycles and 660 kb/s) simulate 612 us, about 320 CPU minutes at 31 s a microsecond before the harness change, which alone is over the budget.
 
-What the margins work changed in the cost, from that run against the run of bc62701:
+What this round changed, against CI's run of 965ac97:
 
-- The model's VCO table, cut from a sweep of every code over the control range to the 32 codes at vmid and the gain at three codes, took 431 to 562 s of CPU for the block runs at each corner against 908 s at tt before, about 6 CPU minutes saved in each of the six model runs (three corners and the planted data-path fault). It did not reach 4 CPU minutes a corner: each code needs 300 ns of settling after its trim changes (design-failure note on the model VCO table's short settling).
-- The supply_step rows cost 6.7 minutes and their planted fault 6.8; the midrail_hold rows 1.1; the bias bench's new rows nothing measurable.
-- The decode and lock runs, whose decks did not change, took 1 to 2 minutes more each than before.
+| Attempt | Effect | Verdict |
+|---|---|---|
+| harness without the ten kit buffers on the logic's outputs | 11% less CPU on the lock bench at tt, phase within 0.07 ns of the run with them | kept |
+| data-path fault caught by data_path_delay_rise on the data path bench alone | the fault stage from 10.2 to 4.6 minutes, about 25 CPU minutes less (three model runs) | kept |
+| largest step 0.3 ns | 22% fewer time points but 2% less CPU on the lock bench at tt, and 0.60 ns off the tight run | rejected |
+| device bypass | 23% less CPU on the lock bench at tt, close frequency 0.155% off the tight run | rejected |
+| `itl4=30` | no count changed (the rejected points are truncation rejections) | not used |
+| carrier from a smooth B-source, no breakpoints | 2% fewer time points, the same CPU | not used |
+| settings that pass the tight run at ff_hot (0.1 ns step) | about 1.4 times the CPU of each whole-circuit run | needed, waiting (sim_settings) |
 
-The whole run is far over the budget of 200 CPU minutes, which a machine of 2 cores needs to finish CI's sign-off within 120 minutes, and over the specification's aim of 30 minutes of wall time on 8 cores. The budget stands in `signoff/pending` with that figure.
+Earlier rounds kept KLU (0.83 of the time), the lock window of 32 us and cal window of 21 us, the PFD redrawn to 51 transistors, the VCO to 78 and the model's VCO table cut to the codes at vmid (about 6 CPU minutes a model run), and rejected device bypass at that time, a 30 us preamble and the trapezoidal rule.
 
-| Attempt | Effect |
-|---|---|
-| KLU in place of SPARSE | same figures, about 0.83 of the time, kept |
-| device bypass | about 0.78 of the time, but 0.6 ns of VCO phase lost in the first 40 cycles of lock at tt, withdrawn |
-| decode preamble of 30 us in place of 40 us | a sixth less decode time, but 1 bit error at ff_hot with 48% duty on the drawn VCO, withdrawn (design-failure note on the short preamble) |
-| lock window cut to 32 us and cal window to 21 us | about 10% less for those benches, kept |
-| trapezoidal rule in place of Gear | 0.78 of the time, but lost divider toggles at ff_hot, withdrawn |
-| PFD redrawn from 104 to 51 transistors, VCO from 149 to 78, logic buffers from buf_2 to buf_1 | about a quarter fewer devices in the core, kept |
-| model VCO table at vmid and three gain codes | about 6 CPU minutes less per model run, kept |
-
-Each transistor costs time at every step and the VCO runs throughout, so what remains is the number of devices on the paths that run for the whole record and the time step that the ring's edges need.
+The total stays far over the budget of 200 CPU minutes, which a machine of 2 cores needs to finish CI's sign-off within 120 minutes, and over the specification's aim of 30 minutes of wall time on 8 cores; it stands as cpu_budget in `signoff/pending`. Device evaluation takes two thirds of each time point, and the drawn VCO alone brings 126 transistors to every step (its 72 trim-array fingers are extracted one device each), the retime block 86 and the PFD 51, all evaluated at every step after the close although most of them switch only during the search. Levers not yet measured: a retime block of dynamic flip-flops (about 40 transistors fewer), one decode run that also gives the lock rows, which the locked bench names do not allow, and the 0.1 ns step that the settings need, which moves the budget further away.
 
 ## Documents
 
