@@ -84,7 +84,7 @@ Two commands do all the set-up on a fresh machine:
 | `make main` | compiles the search logic, draws the VCO and runs the whole circuit decoding the 6-bit pattern at the typical corner, then prints the sent and decoded bits |
 | `make test` | runs the measurement tests, then `signoff run` whole on every configuration in `signoff/` |
 
-Both install NumPy into a private environment under `build/venv` first. `make main` says what it simulates before it starts, prints the simulated time once a minute (from ngspice's own progress lines, through `benches/progress.py`), and takes about 30 minutes on one core: it took 38 minutes on 05722b9's parent with seven other runs on the machine, and the harness without its logic buffers takes about 11% less since. `make bench BENCH=vco CORNER=ff_hot` runs one bench at one corner. CI runs `.ci/run`, which installs make if it is missing, checks the tools and then calls `make test`.
+Both install NumPy into a private environment under `build/venv` first. `make main` says what it simulates before it starts, prints the simulated time once a minute (from ngspice's own progress lines, through `benches/progress.py`), and takes about 30 minutes on one core: it took 38 minutes on d8858b5 with seven other runs on the machine, and the harness without its logic buffers takes about 11% less since. `make bench BENCH=vco CORNER=ff_hot` runs one bench at one corner. CI runs `.ci/run`, which installs make if it is missing, checks the tools and then calls `make test`.
 
 Longer runs are make targets outside CI: `make tight` compares the simulator settings with a tight run cycle by cycle (`make tight SETTINGS="--at max_step=0.1e-9"` for a proposal), `make crossings` runs the benches at the crossings of the corners, `make supply-step` decodes the 6-bit pattern at tt with vdd stepped up by 20 mV at 50 us, between the third and the last flip, and prints the loop's phase error around the step (about 35 CPU minutes), `make jitter` estimates the VCO's period jitter from a `.noise` run, `make plots` draws the datasheet's plots from the records of the last sign-off run (it installs matplotlib into the private environment), and `make layout-png` draws the layout picture in `doc/`.
 
