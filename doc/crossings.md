@@ -15,7 +15,7 @@ signoff sim build/crossings.toml cal --corner ff_hot,ff_cold --samples 5 -j 5 --
 signoff sim build/crossings.toml decode_duty --corner tt,ss_cold --at carrier_duty=0.48,0.52 --samples 0 -j 4 --out build/crossings/duty
 ```
 
-The configuration is kept out of `signoff/` because CI runs every configuration there whole. The figures below come from one run of these commands on 2026-12-24, with the VCO extracted from its layout (capacitance only) and every other block on the schematic, at the settings in use (Gear, trtol 7, KLU, 0.2 ns). The block benches and the model ran on commit d8858b5, whose circuits are those of 965ac97; the cal runs ran on 05722b9, whose whole-circuit harness drives the core from the logic's bridge without the kit buffers (README, simulation cost). The block benches and the model took 118 CPU minutes, the five cal runs 66 and the twelve mismatch runs 158, with other runs on the machine. The first command exits with an error because supply_rejection is missed, as it is at the CI corners. The fourth command, decode at 48% and 52% duty at tt and ss_cold, was stopped after it started, to leave the machine to CI's run, and has not been run on these circuits; the last figures for it are in the note at the end.
+The configuration is kept out of `signoff/` because CI runs every configuration there whole. The figures below come from one run of these commands on 2026-12-24, with the VCO extracted from its layout (capacitance only) and every other block on the schematic, at the settings in use (Gear, trtol 7, KLU, 0.2 ns). The block benches and the model ran on commit d8858b5, whose circuits are those of 965ac97; the cal runs ran on 05722b9, whose whole-circuit harness drives the core from the logic's bridge without the kit buffers (README, simulation cost). The block benches and the model took 118 CPU minutes, the five cal runs 66 and the twelve mismatch runs 158, with other runs on the machine. The first command exits with an error because supply_rejection is missed, as it is at the CI corners. The fourth command, decode at 48% and 52% duty at tt and ss_cold, was stopped once to leave the machine to CI's run and then run whole on 93c6d8c, whose circuits and harness are those of 05722b9.
 
 ## Corners
 
@@ -87,6 +87,17 @@ The cal bench with five fixed-seed mismatch samples at ff_hot and at ff_cold, wh
 
 No sample passes 1.3%, against the row's 4%.
 
+## Carrier duty at tt and ss_cold
+
+The decode_duty bench decodes the 6-bit pattern at 330 kb/s after the 40 us preamble with the carrier at 48% and 52% duty. All four runs decoded 1 1 1 0 0 1 with no error.
+
+| Corner | Duty | Bit errors | Ripple | Supply current | Trim code |
+|---|---|---|---|---|---|
+| tt | 48% | 0 | 12.9 mV | 86.4 uA | 9 |
+| tt | 52% | 0 | 13.2 mV | 86.3 uA | 9 |
+| ss_cold | 48% | 0 | 10.1 mV | 77.3 uA | 20 |
+| ss_cold | 52% | 0 | 10.5 mV | 77.3 uA | 20 |
+
 ## Not run
 
-The decode bench is not run at the crossings' own corners, and lock only through the model, because each whole-circuit decode costs about 30 CPU minutes. The decode at 48% and 52% duty at tt and ss_cold, part of `make crossings`, was stopped in this run (see above); on 9fb8554, with the trapezoidal rule and the earlier loop filter, all four decoded with no error.
+The decode bench is not run at the crossings' own corners, and lock only through the model, because each whole-circuit decode costs about 30 CPU minutes.
