@@ -6,8 +6,9 @@ second reading of the plan and the specification. Each finding below gives the f
 that was shown, its severity, the fix that the design carries, and the test or run that
 covers it. Findings R1 to R11 come from the first review, D1 and D2 from the second,
 R12 to R16 from the review of the first cut, R17 to R21 from the review of the plan for
-the remaining work, R22 to R32 from the review of the built specification, and R33 to R35
-from the review of the plan beyond the specification.
+the remaining work, R22 to R32 from the review of the built specification, R33 to R35
+from the review of the plan beyond the specification, and R36 from a supply moved after
+calibration.
 A run named here is a sign-off bench (``signoff sim signoff/bpsk_demod.toml BENCH``) unless
 it says otherwise, and its figures are in the README.
 
@@ -325,3 +326,9 @@ it says otherwise, and its figures are in the README.
        millivolt so that the node hardly relaxes.
      - The midrail_hold bench and its row midrail_hold_drift at every corner; lock and model
        print vmid less vctrl at the close.
+   * - R36
+     - Calibrated at 1.71 V, ss and -10 C, the held code misses the doubled carrier once vdd
+       reaches 1.89 V: lock lost, bits wrong.
+     - moderate
+     - Datasheet and README: reset again after the supply moves.
+     - No bench; documents only.

@@ -96,7 +96,7 @@ Longer runs are make targets outside CI: `make tight` compares the simulator set
 
 | Port | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.71 V to 1.89 V |
+| vdd, vss | supply | 1.71 V to 1.89 V, reset again after it moves |
 | carrier_in | input | shaped BPSK carrier, 13.56 MHz, duty cycle 48 to 52% |
 | rst_n | input | asynchronous reset, active low, at least 4 us wide; the search starts at its release |
 | freerun | input | test mode that keeps the loop open after calibration; tie low in use |

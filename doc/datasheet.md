@@ -6,6 +6,8 @@ The demodulator recovers the differentially encoded BPSK commands that a reader 
 
 After you release rst_n, the IP holds the VCO's control voltage at mid-rail and a binary search sets the VCO's 5-bit current trim, counting VCO half cycles over 32 carrier cycles for each bit. It then closes the loop and raises cal_done. Calibration takes 214 carrier cycles (15.8 us), and the loop locks within a few microseconds after that. The reader's unmodulated preamble must therefore last at least 40 us from the release of rst_n, and data_out is valid once that preamble has passed.
 
+The trim is set after each release of rst_n and held until the next reset, and at the held code the loop follows only a small change of supply. After the supply moves, assert rst_n again and send a new preamble. A part calibrated at 1.71 V at ss and -10 C whose supply then rises to 1.89 V loses lock and decodes with errors.
+
 Sample data_out once per bit, three quarters of the way into the bit, and take the level during the preamble as the reference for the first bit. A change of level between two samples is a 1.
 
 | Requirement | Value |
@@ -15,7 +17,7 @@ Sample data_out once per bit, three quarters of the way into the bit, and take t
 | Preamble, unmodulated, from the release of rst_n | at least 40 us |
 | rst_n low width | at least 4 us, from power-up too |
 | freerun | tie low in use |
-| Supply | 1.71 V to 1.89 V |
+| Supply | 1.71 V to 1.89 V, reset again after it moves |
 | Temperature | -10 C to 85 C |
 
 The minimum reset width comes from the precharge of the loop filter. From power-up, the 2 x 18 kOhm precharge divider needs 4 us of reset and the 32-cycle settle step to bring vctrl, C1 and vmid within a fraction of a millivolt of mid-rail before the first search window. The divider then turns off, and hold switches keep the three nodes on the 1.8 MOhm mid-rail divider up to the close.
